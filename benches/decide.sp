@@ -1,0 +1,9 @@
+Algaro decide bench: calibration, threshold search and decisions at 25 MHz
+* ============================================================================
+* decide.sp  Whole circuit at 25 MHz, one mismatch draw a run
+* ============================================================================
+
+.param period = 40n
+.include decide_body.spice
+
+.end

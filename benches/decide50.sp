@@ -1,0 +1,9 @@
+Algaro decide50 bench: calibration, threshold search and decisions at 50 MHz
+* ============================================================================
+* decide50.sp  Whole circuit at 50 MHz, one mismatch draw a run
+* ============================================================================
+
+.param period = 20n
+.include decide_body.spice
+
+.end

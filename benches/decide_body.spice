@@ -1,0 +1,105 @@
+* ============================================================================
+* decide_body.spice  Circuit, stimulus and run shared by decide and decide50
+* ============================================================================
+* The deck that includes this sets period and kcode (signoff's at key).
+* Figures are printed by scripts/decide_measure.py from decide_wave.txt.
+.include ../cells/algaro_column.spice
+.include ../cells/algaro_core.spice
+.include decide_logic.spice
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+.param kb0 = {kcode - 2*floor(kcode/2)}
+.param kb1 = {floor(kcode/2) - 2*floor(kcode/4)}
+.param kb2 = {floor(kcode/4) - 2*floor(kcode/8)}
+.param kb3 = {floor(kcode/8) - 2*floor(kcode/16)}
+
+* ----------------------------------------------------------------------------
+* Supplies
+* ----------------------------------------------------------------------------
+* The analog supply vdd and the feedback bias carry the energy figure. Bench
+* buffers and the logic's output buffers sit on vbench.
+
+vdd_a   vdd    0 {vdd}
+vbench  vbench 0 {vdd}
+vfb_s   vfbsrc 0 {vfb}
+rfb     vfbsrc vfb 10k
+
+* ----------------------------------------------------------------------------
+* Bench inputs through kit buffers
+* ----------------------------------------------------------------------------
+
+vclk  clk_s   0 pulse(0 {vdd} {period} 0.5n 0.5n {period/2-0.5n} {period})
+vrst  rst_s   0 pwl(0 0 50n 0 50.5n {vdd})
+vk0   k0_s    0 {vdd*kb0}
+vk1   k1_s    0 {vdd*kb1}
+vk2   k2_s    0 {vdd*kb2}
+vk3   k3_s    0 {vdd*kb3}
+xbclk clk     clk_s vbench 0 sg13g2_buf_4
+xbrst rst_n   rst_s vbench 0 sg13g2_buf_1
+xbk0  k0      k0_s  vbench 0 sg13g2_buf_1
+xbk1  k1      k1_s  vbench 0 sg13g2_buf_1
+xbk2  k2      k2_s  vbench 0 sg13g2_buf_1
+xbk3  k3      k3_s  vbench 0 sg13g2_buf_1
+
+* ----------------------------------------------------------------------------
+* Circuit under test
+* ----------------------------------------------------------------------------
+
+xlogic clk rst_n k0 k1 k2 k3 dec
++ wsel0_i wsel1_i wsel2_i wsel3_i wsel4_i wsel5_i wsel6_i wsel7_i
++ wsel8_i wsel9_i wsel10_i wsel11_i wsel12_i wsel13_i wsel14_i wsel15_i wbit_i
++ mask0_i mask1_i mask2_i mask3_i mask4_i mask5_i mask6_i mask7_i
++ mask8_i mask9_i mask10_i mask11_i mask12_i mask13_i mask14_i mask15_i
++ rep0_i rep1_i rep2_i rep3_i rep4_i rep5_i rep6_i rep7_i
++ rep8_i rep9_i rep10_i rep11_i rep12_i rep13_i rep14_i rep15_i
++ sel_i half_en_i done
++ trim0_i trim1_i trim2_i trim3_i trim4_i trim5_i trim6_i trim7_i trim8_i trim9_i trim10_i
++ x0 x1 x2 x3 x4 x5 x6 x7 x8 x9 x10 x11 x12 x13 x14 x15
++ expect_a phase2_a phase1_a phase0_a
++ step0_a step1_a step2_a step3_a step4_a step5_a step6_a step7_a step8_a
++ vbench 0 decide_logic
+
+xcore clk x0 x1 x2 x3 x4 x5 x6 x7 x8 x9 x10 x11 x12 x13 x14 x15
++ wsel0_i wsel1_i wsel2_i wsel3_i wsel4_i wsel5_i wsel6_i wsel7_i
++ wsel8_i wsel9_i wsel10_i wsel11_i wsel12_i wsel13_i wsel14_i wsel15_i wbit_i
++ mask0_i mask1_i mask2_i mask3_i mask4_i mask5_i mask6_i mask7_i
++ mask8_i mask9_i mask10_i mask11_i mask12_i mask13_i mask14_i mask15_i
++ rep0_i rep1_i rep2_i rep3_i rep4_i rep5_i rep6_i rep7_i
++ rep8_i rep9_i rep10_i rep11_i rep12_i rep13_i rep14_i rep15_i
++ sel_i half_en_i
++ trim0_i trim1_i trim2_i trim3_i trim4_i trim5_i trim6_i trim7_i trim8_i trim9_i trim10_i
++ dec vfb vdd 0 algaro_core
+
+* dec loads: one kit buffer and the logic's bridge
+xbdec dec_o dec vbench 0 sg13g2_buf_1
+
+* ----------------------------------------------------------------------------
+* Coupling step on the main bitline
+* ----------------------------------------------------------------------------
+* Lands 1 ns after the falling edge, once precharge is off, and returns 3 ns
+* before the next rising edge. Code 256 is no step; full code range is
+* +/-0.6 V through 20 fF, about +/-70 mV on the bitline.
+
+vwin   win 0 pulse(0 1 {1.5*period+1n} 0.5n 0.5n {period/2-4.5n} {period})
+bstep  stepdrv 0 v = v(win) * 0.6 * ((v(step8_a)*256 + v(step7_a)*128 + v(step6_a)*64
++ + v(step5_a)*32 + v(step4_a)*16 + v(step3_a)*8 + v(step2_a)*4 + v(step1_a)*2
++ + v(step0_a)) / {vdd} - 256) / 256
+cstepm stepdrv xcore.rbl_m 20f
+cstepr 0       xcore.rbl_r 20f
+
+* ----------------------------------------------------------------------------
+* Run
+* ----------------------------------------------------------------------------
+
+.save v(clk) v(rst_n) v(done) v(dec) v(xcore.strobe) v(xcore.rbl_m) v(xcore.rbl_r)
++ v(expect_a) v(phase2_a) v(phase1_a) v(phase0_a) v(vdd) v(vfbsrc) i(vdd_a) i(vfb_s)
+
+.tran 0.2n {48*period}
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata decide_wave.txt v(clk) v(rst_n) v(done) v(dec) v(xcore.strobe) v(xcore.rbl_m) v(xcore.rbl_r) v(expect_a) v(phase2_a) v(phase1_a) v(phase0_a) v(vdd) v(vfbsrc) i(vdd_a) i(vfb_s)
+.endc
+

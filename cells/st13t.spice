@@ -1,0 +1,43 @@
+* ============================================================================
+* st13t.spice  13T Schmitt-trigger cell with decoupled read port
+* ============================================================================
+* Topology after "A 13T Single-Ended Low Power SRAM Using Schmitt-Trigger and
+* Write-Assist", chapter 4, sections 4.2 and 4.3. The read inverter is driven
+* from Q, so Q = 1 (weight 1) is the state that sinks read current.
+
+.subckt st13t wbl rbl rwl wwl wwlb fbl inc vvss vdd vss
+
+* Schmitt-trigger inverter driving q
+* The inc switch sits above the input device, so the feedback path from fbl
+* finds no way to vss while q is high. Below it, each cell would draw about
+* 50 uA from fbl in hold.
+xpu_q   q   qb  vdd vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xen_q   q   inc vl  vss sg13_lv_nmos w=0.30u l=0.13u ad=0.102p as=0.051p pd=1.28u ps=0.64u
+xpd_q   vl  qb  vss vss sg13_lv_nmos w=0.30u l=0.13u ad=0.051p as=0.102p pd=0.64u ps=1.28u
+xfb_q   fbl q   vl  vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.026p pd=0.98u ps=0.49u
+
+* Schmitt-trigger inverter driving qb
+* Both stack devices take q, so qb can fall while inc is low. With fbl at 0
+* the feedback device helps pull qb down during a write.
+xpu_qb  qb  q   vdd vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xpd_qb  qb  q   vr  vss sg13_lv_nmos w=0.30u l=0.13u ad=0.102p as=0.051p pd=1.28u ps=0.64u
+xpl_qb  vr  q   vss vss sg13_lv_nmos w=0.30u l=0.13u ad=0.051p as=0.102p pd=0.64u ps=1.28u
+xfb_qb  fbl qb  vr  vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.026p pd=0.98u ps=0.49u
+
+* write transmission gate
+xwn     wbl wwl  q  vss sg13_lv_nmos w=0.30u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xwp     wbl wwlb q  vdd sg13_lv_pmos w=0.30u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+
+* read inverter, nmos is a short switch onto vvss
+xrp     rn  q   vdd  vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xrn     rn  q   vvss vss sg13_lv_nmos w=0.50u l=0.13u ad=0.085p as=0.170p pd=0.84u ps=1.68u
+
+* read access device
+* Two 0.25 um fingers with the drain shared between them. The half-count
+* device is one such finger, so both see the same narrow-width shift and
+* the ratio stays at 0.50 over corners, where a plain 0.25 against 0.50 um
+* pair moves from 0.48 to 0.57. L = 8 um sets the current matching at the
+* reduced word-line level.
+xrat    rbl rwl rn  vss sg13_lv_nmos w=0.50u l=8u ng=2 ad=0.095p as=0.170p pd=1.26u ps=2.36u
+
+.ends st13t

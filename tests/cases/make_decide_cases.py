@@ -1,0 +1,85 @@
+#!/usr/bin/env python3
+# ============================================================================
+# make_decide_cases.py  Synthetic decide waveforms with known figures
+# ============================================================================
+"""Writes decide_known.txt, decide_garbled.txt and decide_no_strobe.txt beside
+this script. Known figures of decide_known.txt: done after 19 cycles, bitline
+step 25 mV, trimmed threshold error +0.2 count, untrimmed -0.3 count, 7 of 8
+decisions right, 0.48 pJ a cycle."""
+
+from pathlib import Path
+
+VDD = 1.2
+PERIOD = 40e-9
+V_K, V_K1 = 0.900, 0.875
+TRIP_TRIMMED = V_K - 0.7 * (V_K - V_K1)
+TRIP_UNTRIMMED = V_K - 0.2 * (V_K - V_K1)
+NAMES = ["time", "v(clk)", "v(rst_n)", "v(done)", "v(dec)", "v(xcore.strobe)", "v(xcore.rbl_m)",
+         "v(xcore.rbl_r)", "v(expect_a)", "v(phase2_a)", "v(phase1_a)", "v(phase0_a)", "v(vdd)",
+         "v(vfbsrc)", "i(vdd_a)", "i(vfb_s)"]
+
+
+def cycles():
+    """One dict a cycle from the first rising edge: phase, bitline, decision."""
+    out = [{"phase": 0, "main": 1.0, "dec": 0, "expect": 0} for _ in range(19)]
+    for trip, phase, v0 in ((TRIP_TRIMMED, 1, V_K), (TRIP_UNTRIMMED, 2, V_K1)):
+        out.append({"phase": phase, "main": v0, "dec": 0, "expect": 0})
+        low, high = -0.07, 0.07
+        for _ in range(8):
+            middle = 0.5 * (low + high)
+            level = V_K + middle
+            dec = 1 if level < trip else 0
+            out.append({"phase": phase, "main": level, "dec": dec, "expect": 0})
+            if dec:
+                low = middle
+            else:
+                high = middle
+    for i in range(8):
+        expect = i % 2
+        dec = expect if i != 5 else 1 - expect
+        out.append({"phase": 3, "main": V_K - 0.025 * expect, "dec": dec, "expect": expect})
+    out.append({"phase": 4, "main": 1.0, "dec": 0, "expect": 0})
+    return out
+
+
+def rows(strobe=True):
+    table = []
+    dec_level = 0.0
+    start = PERIOD
+    released = 50e-9
+    plan = cycles()
+    done_cycle = 19
+    table.append([0.0] + [0.0] * 11 + [VDD, VDD, -10e-6, 0.0])
+    for n, cycle in enumerate(plan):
+        t0 = start + n * PERIOD
+        phase = cycle["phase"]
+        bits = [VDD * ((phase >> b) & 1) for b in (2, 1, 0)]
+        for offset, clk, stb in ((-0.2e-9, 0, 0), (0.2e-9, 1, 0), (19.8e-9, 1, 0), (20.2e-9, 0, 0),
+                                 (24.8e-9, 0, 0), (25.2e-9, 0, VDD if strobe else 0),
+                                 (26.0e-9, 0, VDD if strobe else 0), (39.0e-9, 0, VDD if strobe else 0)):
+            t = t0 + offset
+            if offset >= 26.0e-9:
+                dec_level = VDD * cycle["dec"]
+            main = cycle["main"] if 20e-9 < offset < 39.5e-9 else VDD
+            rst = VDD if t > released else 0.0
+            done = VDD if n > done_cycle or (n == done_cycle and offset > 1e-8) else 0.0
+            table.append([t, VDD * clk, rst, done, dec_level, stb, main, V_K - 0.0125] +
+                         [VDD * cycle["expect"]] + bits + [VDD, VDD, -10e-6, 0.0])
+    return table
+
+
+def write(path, table, header=NAMES, garble=False):
+    lines = [" ".join(header)]
+    for i, row in enumerate(table):
+        text = " ".join(f"{value:.7e}" for value in row)
+        if garble and i == len(table) // 2:
+            text = text.replace("e", "x", 3)
+        lines.append(text)
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+if __name__ == "__main__":
+    here = Path(__file__).parent
+    write(here / "decide_known.txt", rows())
+    write(here / "decide_garbled.txt", rows(), garble=True)
+    write(here / "decide_no_strobe.txt", rows(strobe=False))

@@ -1,0 +1,67 @@
+# ============================================================================
+# test_decide_measure.py  Known answers and bad inputs of decide_measure
+# ============================================================================
+
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import decide_measure  # noqa: E402
+
+
+@pytest.fixture(scope="module")
+def known():
+    return decide_measure.measure(decide_measure.read_waves(CASES / "decide_known.txt"))
+
+
+def test_threshold_error_sign_and_size(known):
+    assert known["threshold_error_counts"] == pytest.approx(0.2, abs=0.02)
+    assert known["untrimmed_error_counts"] == pytest.approx(-0.3, abs=0.02)
+
+
+def test_count_step_and_levels(known):
+    assert known["count_step_mv"] == pytest.approx(25.0, abs=0.1)
+    assert known["bitline_k_v"] == pytest.approx(0.900, abs=1e-4)
+
+
+def test_decisions_energy_and_done(known):
+    assert known["correct_pct"] == pytest.approx(87.5)
+    assert known["energy_pj"] == pytest.approx(0.48, rel=0.02)
+    assert known["done_cycles"] == 19
+
+
+@pytest.mark.parametrize("points", [
+    [(0.880, 1), (0.885, 0), (0.870, 1), (0.890, 0)],
+    [(0.890, 0), (0.870, 1), (0.885, 0), (0.880, 1)],
+])
+def test_trip_bracket_in_either_order(points):
+    assert decide_measure.bracket_trip(points) == pytest.approx(0.8825)
+
+
+def test_trip_bracket_needs_both_decisions():
+    assert decide_measure.bracket_trip([(0.88, 1), (0.87, 1)]) is None
+
+
+@pytest.mark.parametrize("name", ["decide_garbled.txt", "decide_no_strobe.txt", "absent.txt"])
+def test_bad_input_fails(name):
+    result = subprocess.run([sys.executable, str(ROOT / "scripts" / "decide_measure.py"),
+                             str(CASES / name)], capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "threshold_error_counts" not in result.stdout
+
+
+def test_missing_vector_fails(tmp_path):
+    lines = (CASES / "decide_known.txt").read_text().splitlines()
+    header = lines[0].split()
+    keep = [i for i, name in enumerate(header) if name != "i(vdd_a)"]
+    trimmed = [" ".join(line.split()[i] for i in keep) for line in lines]
+    path = tmp_path / "wave.txt"
+    path.write_text("\n".join(trimmed) + "\n")
+    with pytest.raises(decide_measure.MeasureError):
+        decide_measure.read_waves(path)
