@@ -3,6 +3,7 @@
 # ============================================================================
 
 PYTHON  ?= python3
+VENV    := build/venv
 CONFIG  := signoff/algaro.toml
 IVERILOG = iverilog -g2012 -Wall
 
@@ -40,11 +41,15 @@ check-generated: netlists
 # Tests and runs
 # ----------------------------------------------------------------------------
 
-deps:
-	$(PYTHON) -m pip install -q -r requirements.txt
+deps: $(VENV)/done
+
+$(VENV)/done: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q -r requirements.txt
+	touch $@
 
 test: deps cosim
-	$(PYTHON) -m pytest -q tests
+	$(VENV)/bin/python -m pytest -q tests
 
 typical: cosim
 	signoff sim $(CONFIG) function --corner tt

@@ -28,9 +28,10 @@ xrow14 wbl rbl rwl14 wwl14 wwlb14 fbl14 inc14 vvss vdd vss st13t
 xrow15 wbl rbl rwl15 wwl15 wwlb15 fbl15 inc15 vvss vdd vss st13t
 
 * read bitline capacitor
-* Sized for about 150 fF on rbl together with the wire and the 16 access
-* drains (about 5 fF together at 1 V).
-xcbl    rbl vss cap_cmim w=9.2u l=9.2u
+* About 100 fF of cap_cmim; with the wire, the 16 access drains and the
+* comparator input about 130 fF on rbl. Smaller than the first 150 fF so
+* that the 20 mV step fits inside an evaluation window of at most 8 ns.
+xcbl    rbl vss cap_cmim w=8.2u l=8.2u
 
 * wire estimates, 16 rows at a 5 um pitch plus 10 um to the capacitor
 Cw_rbl  rbl vss 18f

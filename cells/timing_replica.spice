@@ -48,8 +48,10 @@ XRA7 tbl  trwl rn7 vss sg13_lv_nmos w=0.5u l=8u ng=2 as=0.170p ad=0.095p ps=2.36
 
 XPC tbl pre_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* Ct sets the step per count with Nt and the trip point
-XCT tbl vss cap_cmim w=4.75u l=4.75u
+* Ct sets the window, and so the step per count, with Nt and the trip
+* point; the ports' drains and the detector add about as much again.
+* 3.5 um square gives Teval 6.5 ns and a 21 mV step at tt.
+XCT tbl vss cap_cmim w=3.5u l=3.5u
 
 * eight ports, about 30 um each line
 Cw_tbl  tbl  vss 6f

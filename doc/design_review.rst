@@ -5,10 +5,10 @@ Algaro design review
 1. Findings on the plan
 =======================
 
-The plan was reviewed before any circuit existed, by working concrete cases
-through it at the worst corner. The table below keeps each finding, its fix
-and the run or test that covers it. A finding whose run does not exist yet is
-listed in signoff/pending with the step that brings it.
+The findings of the plan's review, R1 to R13, were worked as concrete cases
+at the worst corner before any circuit existed. The table below keeps each
+finding, its fix and the run or test that covers it. A finding whose run does
+not exist yet is listed in signoff/pending with the step that brings it.
 
 .. list-table::
    :header-rows: 1
@@ -109,3 +109,63 @@ listed in signoff/pending with the step that brings it.
        noise, above the 0.8 mV stretch.
      - None in the first cut.
      - readout_noise_stretch (printed)
+
+2. Cases from a second reading of the plan
+==========================================
+
+A second reading of the plan and the specification gave five more cases,
+S1 to S5. Each is kept below with what was run on it in the first cut. The
+cases that are still open stand in signoff/pending under the key given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 35 30
+
+   * - Id
+     - Case
+     - What was run and what it showed
+     - Status
+   * - S1
+     - K = 7, rows rotating by one. Each trim bit is settled by its own row
+       set, so the trim nulls about one 7-row set rather than the column
+       mean, and a disjoint set can sit 0.06 count sigma away.
+     - Nothing simulated. The decide bench runs only K = 4, 8 and 12, where
+       the sets are disjoint blocks of four rows.
+     - open, review_rotation_average. A fine search per row set with the
+       mean code stored, checked by decide at K = 7.
+   * - S2
+     - The read access device's channel transit time, L^2/(mu Vov), against
+       Teval/3. A device large enough for 2% sigma may not reach its DC
+       current within the pulse, which the DC cellread bench cannot show.
+     - A hand calculation for the 8 um long access device gives 4.7 to
+       7.9 ns over the corners, above Teval/3 (2.2 ns at tt). The step
+       bench sees the charge actually delivered (min_step_mv), and the
+       charge-per-pulse mismatch is not run yet.
+     - open, review_read_transit. Overdrive, area, Cbl and energy to be
+       solved together before layout.
+   * - S3
+     - Noise in the search. One decision per coarse bit, and later bits only
+       add, so a noisy coarse decision just below a boundary stays wrong.
+       ngspice transients are noiseless, so threshold_error cannot show it.
+     - Nothing simulated. The .noise estimate (noise bench) gives 0.92 mV
+       rms at tt, 0.045 count of a 20 mV step for one decision.
+     - open, review_search_noise. A search that corrects in both directions
+       with about 15 votes a fine bit, and injected noise in the logic
+       bench.
+   * - S4
+     - Calibrate at 1.32 V, decide at 1.08 V. The drain-capacitance trim
+       scales with the input pair's overdrive, so a trim that nulled 8 mV
+       leaves about 2 mV, 0.1 count.
+     - Nothing simulated. Every bench calibrates and decides at one supply
+       and temperature.
+     - open, review_trim_drift. A decide run that calibrates at one extreme
+       and decides at the other.
+   * - S5
+     - Write 1 to row 3, then 0 to row 4 the next cycle. A decoder output
+       that settles after the write pulse opens at 2 ns overwrites row 3,
+       and ordinary constraints against the 40 ns period pass it.
+     - Not built yet. The co-simulated logic has zero delay and 20 ps
+       bridges.
+     - not built yet. The logic flow's constraints keep the write outputs
+       stable from before 2 ns to after 17 ns at both flow corners
+       (flow_setup_slack in signoff/pending).

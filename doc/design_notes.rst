@@ -1,0 +1,111 @@
+==================================
+Algaro design notes: failures met
+==================================
+
+Each note gives a failure met while building the first cut, its cause and
+its fix. Figures come from schematic runs of the named bench at the named
+corner (``signoff sim signoff/algaro.toml BENCH --corner C``).
+
+1. Feedback-line leakage through the inc device
+===============================================
+
+Seen: hold bench, tt. About 54 uA flowed from fbl into the cell in hold.
+
+Cause: the inc device sat below the input device on the Q side of the
+Schmitt inverter, so the feedback device drove a path to ground whenever
+Q was high.
+
+Fix: inc moved above the input device, so the path to ground needs the
+input device on as well. The 54 uA path is gone from the hold bench, which
+reads hold_margin 381 to 462 mV over 30 samples.
+
+2. Word line too low through a PMOS pull-up
+===========================================
+
+Seen: drivers bench, tt. A PMOS pull-up from vrwl (about 0.5 V) left the
+word line near its own threshold, well below vrwl.
+
+Cause: a PMOS passing a level near 0.5 V has almost no overdrive.
+
+Fix: rwl_driver pulls up with an NMOS from vrwl whose gate swings to vdd,
+behind a transmission-gate mux for the calibration mask.
+
+3. One driver too slow on the timing word line
+==============================================
+
+Seen: drivers bench, tt. trwl, loaded by eight timing ports and its wire,
+rose several times slower than a row's word line, so the timing bitline
+started late and Teval did not track the cells.
+
+Fix: four rwl_driver copies in parallel on trwl, so its load per driver
+matches a row's.
+
+4. State-dependent comparator offset from latch loading
+=======================================================
+
+Seen: comparator bench, tt. The SR latch loaded the two StrongARM outputs
+unequally depending on its state, giving about 6 mV of offset that moved
+with the previous decision.
+
+Fix: one kit-sized inverter pair buffers each output before the latch, so
+both drain nodes see equal loads in either state.
+
+5. Word-line level lost its tracking with two or three bias copies
+==================================================================
+
+Seen: cellread, mismatch, 30 samples. With two series access-device copies
+in rwl_bias, read_current_sigma reached 0.22 count at fs_cold; with three,
+0.0227 count at ss_cold (limit 0.02).
+
+Cause: the bias level takes its own threshold from the copies; too few
+copies put their own mismatch on every row's word line.
+
+Fix: four series copies and four sink copies; read_current_sigma reads at
+most 0.0150 count (ss_cold) and cell current 1.1 to 2.4 uA over corners.
+
+6. Bitline step below 20 mV after the read-device change
+========================================================
+
+Seen: step bench, tt. After the read access device became 0.5 by 8 um in
+two fingers, min_step_mv read 17.7 mV (limit 20).
+
+Cause: Ct in the timing replica was sized for the earlier read device, so
+the window closed before a cell moved the bitline a full count.
+
+Fix: Ct raised, which gave 28.4 mV at tt but a Teval of 8.45 ns, above the
+8 ns bound; Ct and the column capacitor were then lowered together (note 8).
+
+7. Simulation three times slower with a 50 ps time step
+=======================================================
+
+Seen: function bench, tt. A ``.tran`` step of 50 ps made ngspice take about
+three times as many points as the circuit needs.
+
+Fix: ``.tran 0.2n``; the step only bounds the output grid, the solver keeps
+its own steps. reltol stays at 1e-4, since 1e-3 moved the bitline readings.
+
+8. Evaluation window above 8 ns
+===============================
+
+Seen: drivers bench, tt, with the larger Ct of note 6: teval_ns 8.45, and
+13.5 ns at ss_cold.
+
+Cause: the window is Ct times the trip swing over eight ports' current, so
+a larger Ct lengthens it; a third of the timing bitline's capacitance is
+the ports' own drains and the trip detector.
+
+Fix: Ct lowered and the column capacitor lowered with it, which keeps the
+charge per count while the window shortens (figures in the README's table).
+The spread over corners follows the cell current, about 2.2 to 1; fitting
+every corner inside 3 to 8 ns is open work for the corners step.
+
+9. Open items found on the way
+==============================
+
+- The comparator (0.143 pJ a decision at tt) and phase_gen (0.21 pJ a
+  cycle) are above their shares of the energy budget; the energy row is
+  measured whole by the decide bench.
+- The read access device's channel transit time, L^2/(mu Vov), comes to
+  4.7 to 7.9 ns by hand calculation, above Teval/3 (design review, second table, case 2).
+- Idle rows leak about 3 nA each at ff_hot, small against a count over the
+  window but not yet budgeted.
