@@ -97,6 +97,9 @@ cstepr 0       xcore.rbl_r 20f
 .tran 0.2n {48*period}
 
 .control
+* d_cosim and its bridges cut trtol to 1 for the whole deck; 7 is ngspice's
+* default and keeps the analog step count reasonable
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 run
