@@ -94,7 +94,7 @@ cstepr 0       xcore.rbl_r 20f
 .save v(clk) v(rst_n) v(done) v(dec) v(xcore.strobe) v(xcore.rbl_m) v(xcore.rbl_r)
 + v(expect_a) v(phase2_a) v(phase1_a) v(phase0_a) v(vdd) v(vfbsrc) i(vdd_a) i(vfb_s)
 
-.tran 0.2n {48*period}
+.tran 1n {48*period}
 
 .control
 * d_cosim and its bridges cut trtol to 1 for the whole deck; 7 is ngspice's

@@ -6,10 +6,16 @@
 
 // Bench only. Holds algaro_ctrl, drives x and the writes after done, holds the
 // trim at mid-scale for the untrimmed search and bisects the coupling step.
-// d_cosim maps the first node of each list to the vector's top bit.
+// d_cosim maps the first node of each list to the vector's top bit, and the
+// ports follow one another in the order declared here; no port is wider than
+// the 32 bits that the Icarus shim of ngspice 45 holds.
 module tb_decide (
   input  logic [6:0]  in_bits,
-  output logic [91:0] out_bits
+  output logic [16:0] out_row,   // wsel, wbit
+  output logic [31:0] out_cal,   // mask, rep
+  output logic [13:0] out_ctl,   // sel, half_en, done, trim
+  output logic [15:0] out_x,     // x
+  output logic [12:0] out_mark   // expect, phase, step
 );
 
   wire       clk   = in_bits[6];
@@ -166,7 +172,10 @@ module tb_decide (
   wire [10:0] trim_out = (phase == UNTRIMMED) ? 11'd1024 : trim;
   wire [8:0]  step     = searching ? 9'(middle + 10'sd256) : 9'd256;
 
-  assign out_bits = {wsel, wbit, mask, rep, sel, half_en, done, trim_out, x,
-                     expect_one, phase, step};
+  assign out_row  = {wsel, wbit};
+  assign out_cal  = {mask, rep};
+  assign out_ctl  = {sel, half_en, done, trim_out};
+  assign out_x    = x;
+  assign out_mark = {expect_one, phase, step};
 
 endmodule

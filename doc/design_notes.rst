@@ -75,14 +75,24 @@ the window closed before a cell moved the bitline a full count.
 Fix: Ct raised, which gave 28.4 mV at tt but a Teval of 8.45 ns, above the
 8 ns bound; Ct and the column capacitor were then lowered together (note 8).
 
-7. Simulation three times slower with a 50 ps time step
-=======================================================
+7. Simulation time step and tolerances
+======================================
 
 Seen: function bench, tt. A ``.tran`` step of 50 ps made ngspice take about
 three times as many points as the circuit needs.
 
-Fix: ``.tran 0.2n``; the step only bounds the output grid, the solver keeps
-its own steps. reltol stays at 1e-4, since 1e-3 moved the bitline readings.
+Cause: with no maximum step given, ngspice bounds its step by the smaller of
+the ``.tran`` step and a fiftieth of the run, so a small step is a small
+maximum step.
+
+Fix: ``.tran 1n``. The first 300 ns of the function bench, run by hand at
+tt, read the bitlines at each strobe within 0.11 mV of a run with a 0.2 ns
+step. reltol stays at 1e-4: the same 300 ns at reltol 1e-3 put the strobe
+0.6 to 1.0 ns early and both bitlines about 70 mV low. A trtol of 20 saved
+a quarter of the time but moved both bitlines by about 1 mV, and 50 stopped
+with 'timestep too small', so trtol stays at ngspice's 7. d_cosim and its
+bridges set trtol to 1 for the whole deck unless ``xtrtol`` is set, so the
+benches with logic set ``xtrtol=7``.
 
 8. Evaluation window above 8 ns
 ===============================
@@ -99,8 +109,38 @@ charge per count while the window shortens (figures in the README's table).
 The spread over corners follows the cell current, about 2.2 to 1; fitting
 every corner inside 3 to 8 ns is open work for the corners step.
 
-9. Open items found on the way
-==============================
+9. Co-simulation hung on a 63-bit output vector
+===============================================
+
+Seen: function and decide benches, tt. Both ran into signoff's 20-minute
+limit at every time step tried. ``perf`` on the running ngspice put 99.96 %
+of its time in the Icarus shim's ``step`` function, at 20 ns, before the
+first clock edge.
+
+Cause: the Icarus shim of ngspice 45 keeps each Verilog port in one 32-bit
+word. On the 63-bit output vector its loop over changed bits never ends. A
+small deck with one output port of 32 bits ran; with 33 or 40 bits it hung.
+
+Fix: the d_cosim wrappers keep one input vector and put their outputs out as
+vectors of at most 32 bits, in the order the nodes are listed: wsel and
+wbit (17), mask and rep (32), sel, half_en, done and trim (14); the decide
+bench's logic adds x (16) and its marks (13). Icarus keeps the declared port
+order.
+
+10. Reset never reached the logic in the function bench
+=======================================================
+
+Seen: function bench, tt, run by hand. mask and rep stayed low through
+calibration and neither bitline moved.
+
+Cause: the reset source drove node rst_s while the kit buffer in front of
+rst_n read rst_n_s, which floated; rst_n sat at 1.2 V from the start, so the
+logic's state stayed unknown.
+
+Fix: the generator names the source's node rst_n_s.
+
+11. Open items found on the way
+===============================
 
 - The comparator (0.143 pJ a decision at tt) and phase_gen (0.21 pJ a
   cycle) are above their shares of the energy budget; the energy row is

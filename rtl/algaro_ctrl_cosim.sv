@@ -4,10 +4,15 @@
 
 `timescale 1ns / 1ps
 
-// d_cosim maps the first node of each list to the vector's top bit.
+// d_cosim maps the first node of each list to the vector's top bit, and the
+// ports follow one another in the order declared here. The Icarus shim of
+// ngspice 45 holds a port in one 32-bit word and loops for ever on a wider
+// one, so the outputs go out as three vectors of at most 32 bits.
 module algaro_ctrl_cosim (
   input  logic [12:0] in_bits,
-  output logic [62:0] out_bits
+  output logic [16:0] out_row,   // wsel, wbit
+  output logic [31:0] out_cal,   // mask, rep
+  output logic [13:0] out_ctl    // sel, half_en, done, trim
 );
 
   logic [15:0] wsel, mask, rep;
@@ -32,6 +37,8 @@ module algaro_ctrl_cosim (
     .trim    (trim)
   );
 
-  assign out_bits = {wsel, wbit, mask, rep, sel, half_en, done, trim};
+  assign out_row = {wsel, wbit};
+  assign out_cal = {mask, rep};
+  assign out_ctl = {sel, half_en, done, trim};
 
 endmodule
