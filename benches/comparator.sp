@@ -7,7 +7,7 @@ Algaro comparator bench: offset, trim step and trim range
 * transient from the reset state, so no decision leaves a memory in the next.
 
 * input common mode at count K + 0.5, about 25 mV a count at 1.2 V
-.param vcm    = {vdd*(1 - (kcode + 0.5)*0.0208)}
+.param vcm = {vdd*(1-(kcode+0.5)*0.0208)}
 .option gear reltol=1e-4
 
 * ============================================================================

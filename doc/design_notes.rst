@@ -139,7 +139,39 @@ logic's state stayed unknown.
 
 Fix: the generator names the source's node rst_n_s.
 
-11. Open items found on the way
+11. Two clock edges for every rising edge of the logic's clock
+==============================================================
+
+Seen: function bench, tt, signoff sim. correct_pct was 32: done rose after
+eight cycles instead of sixteen decisions, the write-all-ones pulse lasted
+0.1 ns, no weight was written and neither bitline moved while evaluating.
+The logic alone under d_cosim, with analog sources on its inputs, showed the
+same.
+
+Cause: an adc_bridge gives UNKNOWN while its input lies between in_low and
+in_high (0.4 and 0.6 of vdd). The clock then goes 0, X, 1, and Icarus takes
+both 0 -> X and X -> 1 as rising edges, so the sequencer stepped twice an
+edge.
+
+Fix: both bridges of the logic (the control logic and the decide bench's
+search) have one threshold at vdd/2, in_low = in_high, as a CMOS input has.
+
+12. Decide bench: logic outputs wired in reverse bit order
+=========================================================
+
+Seen: decide bench, tt, K = 8, signoff sim. Through calibration the main
+bitline sat 78 mV below the replica whatever the trim, and the measurement
+stopped with the bitline at K+1 above the one at K.
+
+Cause: the generated decide_logic subcircuit listed its buses top bit first,
+while the bench's instance lists them bit 0 first. The coupling step's code
+256 (no step) arrived as code 1 (-0.6 V on 20 fF), and the trim, write
+select and row masks arrived bit-reversed.
+
+Fix: the generator lists the subcircuit's ports bit 0 first, as the
+instance does; the d_cosim vectors inside keep top bit first.
+
+13. Open items found on the way
 ===============================
 
 - The comparator (0.143 pJ a decision at tt) and phase_gen (0.21 pJ a

@@ -90,7 +90,11 @@ CTRL_OUT = (bus("wsel", high_first=True) + ["wbit"] + bus("mask", high_first=Tru
             + bus("trim", TRIM, high_first=True))
 CTRL_IN = ["clk", "rst_n"] + bus("k", 4, high_first=True) + ["we"] + bus("waddr", 4, high_first=True) + ["wdata", "dec"]
 
-BRIDGES = """.model {prefix}_adc adc_bridge in_low={{0.4*vdd}} in_high={{0.6*vdd}} rise_delay=20p fall_delay=20p
+# One threshold at vdd/2: an adc_bridge gives UNKNOWN between in_low and
+# in_high, and Icarus counts 0 -> X and X -> 1 as two rising clock edges.
+BRIDGES = """* one threshold at vdd/2: a band between in_low and in_high reads as X,
+* which Icarus takes as a second rising clock edge
+.model {prefix}_adc adc_bridge in_low={{0.5*vdd}} in_high={{0.5*vdd}} rise_delay=20p fall_delay=20p
 .model {prefix}_dac dac_bridge out_low=0 out_high={{vdd}} t_rise=50p t_fall=50p input_load=1f"""
 
 
@@ -137,8 +141,13 @@ def decide_logic():
     outs = CTRL_OUT + bus("x", high_first=True)
     marks = ["expect", "phase2", "phase1", "phase0"] + bus("step", 9, high_first=True)
     ins = ["clk", "rst_n"] + bus("k", 4, high_first=True) + ["dec"]
-    ports = ins[:2] + bus("k", 4) + ["dec"] + [f"{n}_i" if n != "done" else n for n in CTRL_OUT] \
-        + bus("x") + [f"{m}_a" for m in marks] + ["vlogic", "vss"]
+    # ports low bit first, as the bench's instance lists them; the d_cosim
+    # vectors inside stay top bit first
+    row_ports = (bus("wsel") + ["wbit"] + bus("mask") + bus("rep") + ["sel", "half_en", "done"]
+                 + bus("trim", TRIM))
+    mark_ports = ["expect", "phase2", "phase1", "phase0"] + bus("step", 9)
+    ports = ins[:2] + bus("k", 4) + ["dec"] + [f"{n}_i" if n != "done" else n for n in row_ports] \
+        + bus("x") + [f"{m}_a" for m in mark_ports] + ["vlogic", "vss"]
     out = [banner("decide_logic.spice", "Bench logic of the decide testbench"), ""]
     out.append("* Bench only: calibration logic, stimulus, trim hold and threshold search")
     out.append("* in one d_cosim instance, outputs buffered on the logic rail.")
