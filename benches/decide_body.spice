@@ -94,12 +94,18 @@ cstepr 0       xcore.rbl_r 20f
 .save v(clk) v(rst_n) v(done) v(dec) v(xcore.strobe) v(xcore.rbl_m) v(xcore.rbl_r)
 + v(expect_a) v(phase2_a) v(phase1_a) v(phase0_a) v(vdd) v(vfbsrc) i(vdd_a) i(vfb_s)
 
+* KLU solver: 81 s where Sparse 1.3 took 91 s on the function deck to
+* 300 ns, tt
+.option klu
 .tran 1n {48*period}
 
 .control
 * d_cosim and its bridges cut trtol to 1 for the whole deck; 7 is ngspice's
 * default and keeps the analog step count reasonable
 set xtrtol=7
+* trapezoidal integration: with gear the whole circuit stopped on
+* 'timestep too small' (see the design notes)
+option method=trap
 set wr_singlescale
 set wr_vecnames
 run

@@ -313,13 +313,22 @@ let droop = (vrwl_v-vrwl_min)*1e3
 let step = (va-vb)*1e3
 let preerr = (v(vbench)[0]-vpre)*1e3
 
-* word-line rise, 10 to 90 % of the settled level
-let lo = 0.1*vrwl_v
-let hi = 0.9*vrwl_v
+* word-line rise, 10 to 90 % of the line's own level in the window; vrwl
+* droops as the lines draw their charge, so its level before the window
+* is not reached at ff_hot
+meas tran rwl_top max v(rwlb8) from=$&t_evr to=$&t_evf
+meas tran trwl_top max v(trwl) from=$&t_evr to=$&t_evf
+let lo = 0.1*rwl_top
+let hi = 0.9*rwl_top
+let tlo = 0.1*trwl_top
+let thi = 0.9*trwl_top
 meas tran rwl_10 when v(rwlb8)=$&lo rise=6
 meas tran rwl_90 when v(rwlb8)=$&hi rise=6
-meas tran trwl_10 when v(trwl)=$&lo rise=6
-meas tran trwl_90 when v(trwl)=$&hi rise=6
+meas tran trwl_10 when v(trwl)=$&tlo rise=6
+meas tran trwl_90 when v(trwl)=$&thi rise=6
+* strobe after the word line has fallen to 10 % of its level
+meas tran rwl_off when v(rwlb8)=$&lo fall=6
+let strobe_after_rwl = (t_str-rwl_off)*1e9
 let rwlr = (rwl_90-rwl_10)*1e9
 let trwlr = (trwl_90-trwl_10)*1e9
 
@@ -350,6 +359,7 @@ echo "vrwl_droop_mv = $&droop"
 echo "step_mv = $&step"
 echo "rbl_count9_v = $&vb"
 echo "strobe_delay_ns = $&sdel"
+echo "strobe_after_rwl_off_ns = $&strobe_after_rwl"
 echo "wp_start_ns = $&wps"
 echo "strobe_end_ns = $&strend"
 echo "precharge_off_lead_ns = $&prelead"

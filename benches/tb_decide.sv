@@ -61,7 +61,8 @@ module tb_decide (
   // --------------------------------------------------------------------------
   // Row sets
   // --------------------------------------------------------------------------
-  // Weight-0 rows are 2K, 2K+1 and 2K+2 modulo 16, outside rows K to 2K-1.
+  // Weight-0 rows are 2K+1, 2K+2 and 2K+3 modulo 16: outside rows K to 2K-1,
+  // and outside row 2K, which the count K+1 read adds to them.
 
   function automatic logic [15:0] rotate_set(input logic [3:0] start, input logic [3:0] count);
     logic [31:0] run;
@@ -70,7 +71,7 @@ module tb_decide (
   endfunction
 
   function automatic logic [15:0] zero_rows(input logic [3:0] kk);
-    return rotate_set(4'(2 * kk), 4'd3);
+    return rotate_set(4'(2 * kk + 1), 4'd3);
   endfunction
 
   // Walks from row start and enables rows until count weight-1 rows are on,
@@ -157,7 +158,7 @@ module tb_decide (
     expect_one = 1'b0;
     if (phase == TRIMMED && cycle < 5'd3) begin
       we    = 1'b1;
-      waddr = 4'(2 * k_held + cycle);
+      waddr = 4'(2 * k_held + 1 + cycle);
     end
     if (phase == TRIMMED || phase == UNTRIMMED)
       x = rotate_set(k_held, k_held);

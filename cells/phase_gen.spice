@@ -36,13 +36,18 @@ Cw_eval eval vss 28f
 * Strobe
 * ============================================================================
 
-* three inverters delay trip by about 0.3 ns in all with the buffer
-XSD1N sd1 trip vss vss sg13_lv_nmos w=0.15u l=0.25u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XSD1P sd1 trip vdd vdd sg13_lv_pmos w=0.3u  l=0.25u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XSD2N sd2 sd1  vss vss sg13_lv_nmos w=0.15u l=0.25u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XSD2P sd2 sd1  vdd vdd sg13_lv_pmos w=0.3u  l=0.25u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XSD3N sd3 sd2  vss vss sg13_lv_nmos w=0.15u l=0.25u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XSD3P sd3 sd2  vdd vdd sg13_lv_pmos w=0.3u  l=0.25u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* three long-channel inverters delay the strobe (0.9 ns after trip at tt,
+* 0.46 ns after the word line is down to 10 %) until the word lines are
+* off, so the comparator decides on frozen bitlines. With L = 0.25 um the
+* strobe came 0.29 ns after trip, while the word lines were still falling
+* and the cells still drew current (design notes, strobe before the word
+* lines were off).
+XSD1N sd1 trip vss vss sg13_lv_nmos w=0.15u l=0.8u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XSD1P sd1 trip vdd vdd sg13_lv_pmos w=0.3u  l=0.8u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XSD2N sd2 sd1  vss vss sg13_lv_nmos w=0.15u l=0.8u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XSD2P sd2 sd1  vdd vdd sg13_lv_pmos w=0.3u  l=0.8u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XSD3N sd3 sd2  vss vss sg13_lv_nmos w=0.15u l=0.8u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XSD3P sd3 sd2  vdd vdd sg13_lv_pmos w=0.3u  l=0.8u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * nor of clk and inverted trip
 XSP1 sn1 clk vdd vdd sg13_lv_pmos w=1u   l=0.13u as=0.34p  ad=0.17p  ps=2.68u pd=1.34u

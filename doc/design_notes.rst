@@ -171,7 +171,43 @@ select and row masks arrived bit-reversed.
 Fix: the generator lists the subcircuit's ports bit 0 first, as the
 instance does; the d_cosim vectors inside keep top bit first.
 
-13. Open items found on the way
+13. Whole circuit stopped on "timestep too small" with gear
+==========================================================
+
+Seen: function bench, tt, signoff sim: the run stopped at 1025.4 ns, in
+the evaluation window of a write cycle, with "timestep too small, cause
+unrecorded"; decide bench, tt, K = 8, mismatch draw 2: stopped at 1586 ns
+with "trouble with node xcore.vrwl". Both with method=gear and reltol 1e-4.
+
+Runs made by hand on the function deck to 1060 ns: gear with a 0.5 ns step
+and trapezoidal integration with a 1 ns step both passed 1025 ns; gear took
+8083 time points, trapezoidal 5416. At the 25 strobes to 1060 ns the two
+bitlines agreed between the runs within the 6 mV spread that the choice of
+sample point around the strobe gives within each run. The whole function
+deck then ran to 2200 ns with trapezoidal integration (correct_pct 100,
+10.5 minutes) and with gear at a 0.5 ns step (correct_pct 100, 13.3
+minutes).
+
+Cause: not found. The step collapses to 1e-21 s within one cycle, which
+points at the integration method rather than at a circuit node being
+undefined.
+
+Fix: the whole-circuit decks (function, decide, decide50) set
+method=trap in their control block; the block benches keep gear.
+
+14. Decide bench read count K+1 as count K
+==========================================
+
+Seen: decide bench, tt, K = 8, signoff sim: count_step_mv was 0.29 and
+the threshold error 88 counts.
+
+Cause: the bench writes weight 0 into rows 2K to 2K+2 modulo 16 and reads
+count K+1 on rows K to 2K, so the row that makes K+1 held weight 0, at
+every K.
+
+Fix: the weight-0 rows are 2K+1 to 2K+3 modulo 16.
+
+15. Open items found on the way
 ===============================
 
 - The comparator (0.143 pJ a decision at tt) and phase_gen (0.21 pJ a

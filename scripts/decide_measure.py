@@ -11,6 +11,7 @@ import sys
 import numpy as np
 
 PHASE_CALIBRATE, PHASE_TRIMMED, PHASE_UNTRIMMED, PHASE_DECIDE = 0, 1, 2, 3
+STROBE_READ = 0.1
 SEARCH_CYCLES = 8
 DECISION_CYCLES = 8
 REQUIRED = ["clk", "rst_n", "done", "dec", "xcore.strobe", "xcore.rbl_m", "xcore.rbl_r",
@@ -65,6 +66,14 @@ def rising_crossings(time, signal, level):
     return t0 + (level - s0) * (t1 - t0) / (s1 - s0)
 
 
+def strobe_times(time, strobe, supply):
+    """The bitlines are read where the strobe passes STROBE_READ of the
+    supply: the evaluation has just ended and the comparator's kickback,
+    which pulls both lines down by about 0.25 V while it decides, has not
+    begun. At half the supply the kickback is already under way."""
+    return rising_crossings(time, strobe, STROBE_READ * supply)
+
+
 def value_at(waves, name, t):
     return float(np.interp(t, waves["time"], waves[name]))
 
@@ -91,7 +100,7 @@ def measure(waves):
         raise MeasureError("analog supply missing")
 
     clock_edges = rising_crossings(time, waves["clk"], half)
-    strobes = rising_crossings(time, waves["xcore.strobe"], half)
+    strobes = strobe_times(time, waves["xcore.strobe"], supply)
     release = rising_crossings(time, waves["rst_n"], half)
     done_rise = rising_crossings(time, waves["done"], half)
     if len(release) == 0:

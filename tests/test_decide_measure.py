@@ -6,6 +6,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -42,6 +43,16 @@ def test_decisions_energy_and_done(known):
 ])
 def test_trip_bracket_in_either_order(points):
     assert decide_measure.bracket_trip(points) == pytest.approx(0.8825)
+
+
+def test_bitlines_read_before_the_kickback():
+    # strobe ramps 0 to 1.2 V over 1 ns from t = 1 ns: 10 % is at 1.1 ns
+    time = np.linspace(0.0, 3e-9, 301)
+    strobe = np.clip((time - 1e-9) / 1e-9, 0.0, 1.0) * 1.2
+    times = decide_measure.strobe_times(time, strobe, 1.2)
+    assert times == pytest.approx([1.1e-9], abs=1e-12)
+    falling = decide_measure.strobe_times(time, strobe[::-1], 1.2)
+    assert len(falling) == 0
 
 
 def test_trip_bracket_needs_both_decisions():
