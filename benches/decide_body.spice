@@ -97,15 +97,15 @@ cstepr 0       xcore.rbl_r 20f
 * KLU solver: 81 s where Sparse 1.3 took 91 s on the function deck to
 * 300 ns, tt
 .option klu
-.tran 1n {48*period}
+.tran 0.5n {48*period}
 
 .control
 * d_cosim and its bridges cut trtol to 1 for the whole deck; 7 is ngspice's
 * default and keeps the analog step count reasonable
 set xtrtol=7
-* trapezoidal integration: with gear the whole circuit stopped on
-* 'timestep too small' (see the design notes)
-option method=trap
+* 1 TOhm from every node to ground and a 0.5 ns step: with a 1 ns step the
+* whole circuit stopped on 'timestep too small' (design notes, note 13)
+option rshunt=1e12
 set wr_singlescale
 set wr_vecnames
 run

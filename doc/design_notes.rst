@@ -171,29 +171,39 @@ select and row masks arrived bit-reversed.
 Fix: the generator lists the subcircuit's ports bit 0 first, as the
 instance does; the d_cosim vectors inside keep top bit first.
 
-13. Whole circuit stopped on "timestep too small" with gear
-==========================================================
+13. Whole circuit stopped on "timestep too small"
+================================================
 
-Seen: function bench, tt, signoff sim: the run stopped at 1025.4 ns, in
-the evaluation window of a write cycle, with "timestep too small, cause
-unrecorded"; decide bench, tt, K = 8, mismatch draw 2: stopped at 1586 ns
-with "trouble with node xcore.vrwl". Both with method=gear and reltol 1e-4.
+Seen: function bench, tt, signoff sim, gear at a 1 ns step: stopped at
+1025.4 ns ("cause unrecorded"). Decide bench, tt, K = 8, mismatch draw 2:
+stopped at 1586 ns ("trouble with node xcore.vrwl"). Function bench at
+sf_hot: stopped at 787.5 ns ("trouble with node xbclk.net1").
 
-Runs made by hand on the function deck to 1060 ns: gear with a 0.5 ns step
-and trapezoidal integration with a 1 ns step both passed 1025 ns; gear took
-8083 time points, trapezoidal 5416. At the 25 strobes to 1060 ns the two
-bitlines agreed between the runs within the 6 mV spread that the choice of
-sample point around the strobe gives within each run. The whole function
-deck then ran to 2200 ns with trapezoidal integration (correct_pct 100,
-10.5 minutes) and with gear at a 0.5 ns step (correct_pct 100, 13.3
-minutes).
+Tried, each run by hand on the stopped decks:
 
-Cause: not found. The step collapses to 1e-21 s within one cycle, which
-points at the integration method rather than at a circuit node being
-undefined.
+- trapezoidal integration at a 1 ns step: the function deck at tt ran to
+  2200 ns (correct_pct 100, 10.5 minutes, 28 % fewer points than gear),
+  but decide draws 1 and 2 at tt still stopped;
+- trapezoidal with rshunt=1e12, and with gmin 1e-10, looser abstol and
+  vntol, or chgtol 1e-15 added in turn: decide draw 2 at tt stopped at
+  1425.8, 600.2 and 1025.9 ns, each 25.8 to 26 ns into a cycle, in the
+  evaluation window, right after a full 1 ns step had been accepted;
+- gear at a 0.5 ns step with rshunt=1e12: decide draw 2 at tt ran through
+  (threshold_error_counts 0.098) and so did the function deck at sf_hot
+  (correct_pct 100). Gear at 0.5 ns without rshunt had also run the
+  function deck at tt, and decide draw 1 before the strobe change of
+  note 15, through.
 
-Fix: the whole-circuit decks (function, decide, decide50) set
-method=trap in their control block; the block benches keep gear.
+Cause: not found in the circuit. The stops follow the 1 ns steps that the
+solver takes through the quiet part of the evaluation window.
+
+Fix: the whole-circuit decks (function, decide, decide50) keep gear and
+set a 0.5 ns step and rshunt=1e12 (1 TOhm from every node to ground, about
+1 pA at 1 V). With eight runs sharing the machine, decide draw 2 at tt took
+12.8 minutes and the function deck at sf_hot 14.4. The step bench, which
+holds the whole core and had stopped with gear at fs_cold, uses
+trapezoidal integration at 1 ns with rshunt=1e12, which ran at all five
+corners.
 
 14. Decide bench read count K+1 as count K
 ==========================================
@@ -207,12 +217,70 @@ every K.
 
 Fix: the weight-0 rows are 2K+1 to 2K+3 modulo 16.
 
-15. Open items found on the way
+15. Strobe before the word lines were off
+=========================================
+
+Seen: decide bench, tt, K = 8, mismatch draw 2, signoff sim. After
+calibration the comparator tripped with the main bitline about 10 mV below
+the replica when the main line was moved by the bench's coupling step, yet
+decided count K+1 (8.4 mV below the replica) as 1: threshold_error_counts
+0.51, with the untrimmed trip at about -15 mV. Read at half the strobe's
+swing, both bitlines were already 9 mV into the comparator's kickback,
+which pulls them about 0.25 V down while it decides.
+
+Cause: the strobe came 0.29 ns after trip, while the word lines were still
+falling (they reach 10 % of their level 0.44 ns after trip) and the cells
+still drew current. A line that reached a level through more rows kept
+falling faster through the decision than one moved there by the step, so
+the comparator did not decide on the levels that were read.
+
+Fix: the strobe delay inverters in phase_gen have L = 0.8 um: the strobe
+comes 0.90 ns after trip, 0.46 ns after the word line is down to 10 %
+(drivers bench, tt, strobe_after_rwl_off_ns). decide_measure reads the
+bitlines where the strobe passes 10 % of the supply, before the kickback.
+
+16. Word-line rise not measured at ff_hot
+=========================================
+
+Seen: drivers bench, ff_hot, signoff sim: "the measure rwl_90, trwl_90
+found nothing".
+
+Cause: the rise was timed to 90 % of vrwl before the window, 0.58 V, but
+vrwl droops by 76 mV as the lines draw their charge, so no line reached it.
+
+Fix: the rise is timed to 10 and 90 % of the line's own highest level in
+the window.
+
+Effect on the count step: read after the word lines are off, the step
+bench at tt gave min_step_mv 45.1 where it gave 21.2 when read at half the
+strobe's swing 0.29 ns after trip. A word line falling by 0.53 V at the end
+of the window releases part of the access device's channel charge onto the
+bitline, about 20 mV a row at tt on top of the read current's 22 mV. The
+replica's rows and half cell release it in the same proportion. What an
+enabled weight-0 row, whose read stack has its middle node floating,
+releases is not yet measured; the decide bench's decisions, which enable
+weight-0 rows, were all right at tt (mismatch draw 1).
+
+17. Open items found on the way
 ===============================
 
-- The comparator (0.143 pJ a decision at tt) and phase_gen (0.21 pJ a
-  cycle) are above their shares of the energy budget; the energy row is
-  measured whole by the decide bench.
+- Energy: the decide bench at tt, K = 8, mismatch draw 1, gives 1.19 pJ a
+  decision against 1.0 pJ. The comparator (0.155 pJ a decision at tt,
+  comparator bench) and phase_gen (0.21 pJ a cycle) are above their shares
+  of the budget, and the comparator's kickback pulls both bitlines about
+  0.25 V down each decision (note 15), which the precharge then restores.
+- Run time: on one thread at tt the function bench took 10.0 minutes
+  (signoff sim, 55 cycles) and the decide bench 8.9 minutes a mismatch draw
+  (48 cycles), against budgets of 6 and 4.5 minutes. Each cycle costs about
+  11 s: about 260 time points at 4 Newton iterations each, on 1664 sg13_lv
+  transistors of which 372 are kit buffers on the bench's inputs and the
+  logic's outputs. Tried: a 1 ns step in place of 0.2 ns (note 7, undone
+  to 0.5 ns by note 13), trapezoidal integration (28 % fewer points, but
+  it did not cure note 13), the KLU solver (11 % less time). Not yet tried: gate-only drivers for the replica,
+  timing and half rows, which need no input select (about 8 % of the
+  transistors), and fewer read-back cycles in the function bench.
+- Convergence: the cause of the stops of note 13 is not found; the 0.5 ns
+  step that cures them costs about a third more time.
 - The read access device's channel transit time, L^2/(mu Vov), comes to
   4.7 to 7.9 ns by hand calculation, above Teval/3 (design review, second table, case 2).
 - Idle rows leak about 3 nA each at ff_hot, small against a count over the

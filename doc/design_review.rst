@@ -139,7 +139,9 @@ cases that are still open stand in signoff/pending under the key given.
        current within the pulse, which the DC cellread bench cannot show.
      - A hand calculation for the 8 um long access device gives 4.7 to
        7.9 ns over the corners, above Teval/3 (2.2 ns at tt). The step
-       bench sees the charge actually delivered (min_step_mv), and the
+       bench, read after the word lines are off, sees the charge actually
+       delivered: 45 mV a count at tt, of which about 20 mV is channel
+       charge released as the word line falls (design notes, note 15). The
        charge-per-pulse mismatch is not run yet.
      - open, review_read_transit. Overdrive, area, Cbl and energy to be
        solved together before layout.

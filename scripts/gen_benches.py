@@ -125,18 +125,21 @@ def deck():
             "",
             ".save v(vdd) v(dec) v(done) v(clk) v(xdut.xcore.strobe) v(xdut.xcore.rbl_m) v(xdut.xcore.rbl_r)",
             "",
-            ".csparam vhalf = {vdd/2}",
+            "* bitlines read where the strobe passes 10 % of vdd, before the",
+            "* comparator's kickback pulls them down",
+            ".csparam vread = {vdd/10}",
             ".control",
             "* d_cosim and its bridges cut trtol to 1 for the whole deck; 7 is",
             "* ngspice's default and keeps the analog step count reasonable",
             "set xtrtol=7",
-            "* trapezoidal integration: with gear the whole circuit stopped on",
-            "* 'timestep too small' (see the design notes)",
-            "option method=trap",
-            f"tran 1n {stop:g}n",
+            "* 1 TOhm from every node to ground and a 0.5 ns step: with a 1 ns",
+            "* step the whole circuit stopped on 'timestep too small' (design",
+            "* notes, note 13)",
+            "option rshunt=1e12",
+            f"tran 0.5n {stop:g}n",
             "* bitlines at the first calibration strobe",
-            f"meas tran bl_main_v find v(xdut.xcore.rbl_m) when v(xdut.xcore.strobe)=$&vhalf rise=1 td={3 * PERIOD + PERIOD / 2:g}n",
-            f"meas tran bl_replica_v find v(xdut.xcore.rbl_r) when v(xdut.xcore.strobe)=$&vhalf rise=1 td={3 * PERIOD + PERIOD / 2:g}n",
+            f"meas tran bl_main_v find v(xdut.xcore.rbl_m) when v(xdut.xcore.strobe)=$&vread rise=1 td={3 * PERIOD + PERIOD / 2:g}n",
+            f"meas tran bl_replica_v find v(xdut.xcore.rbl_r) when v(xdut.xcore.strobe)=$&vread rise=1 td={3 * PERIOD + PERIOD / 2:g}n",
             f"meas tran done_v find v(done) at={DONE_EDGE * PERIOD - 5:g}n",
             "let right = (done_v gt 0.5*v(vdd)[0])"]
     for i, (t, expect) in enumerate(checks):
@@ -214,10 +217,17 @@ def step_deck():
     lines.append(line.rstrip())
     out += [""] + lines + ["xbdec dec_o dec vbench 0 sg13g2_buf_1", "",
                            ".save v(vdd) v(xcore.strobe) v(xcore.rbl_m)", "",
-                           ".csparam vhalf = {vdd/2}",
-                           ".control", f"tran 1n {stop:g}n"]
+                           "* bitlines read where the strobe passes 10 % of vdd, before the",
+            "* comparator's kickback pulls them down",
+            ".csparam vread = {vdd/10}",
+                           ".control",
+                           "* trapezoidal integration and 1 TOhm from every node to ground, as",
+                           "* in the whole-circuit decks: with gear the core stopped on",
+                           "* 'timestep too small' at fs_cold",
+                           "option method=trap rshunt=1e12",
+                           f"tran 1n {stop:g}n"]
     for count, t in checks:
-        out.append(f"meas tran v{count} find v(xcore.rbl_m) when v(xcore.strobe)=$&vhalf rise=1 td={t:g}n")
+        out.append(f"meas tran v{count} find v(xcore.rbl_m) when v(xcore.strobe)=$&vread rise=1 td={t:g}n")
     first = STEP_COUNTS[0]
     out.append(f"let min_step = v{first} - v{first + 1}")
     for count in list(STEP_COUNTS)[1:-1]:

@@ -66,7 +66,33 @@ no figure comes from an extracted layout. Each figure names the run that made
 it, `signoff sim signoff/algaro.toml BENCH --corner tt`. Rows that are not
 met, and the parts not built yet, are listed in signoff/pending.
 
-RESULTS_TABLE
+| Row | Limit | tt figure | Run |
+|---|---|---|---|
+| function_typical | 100 % | 100 %: done high by 835 ns, 24 decisions right; at the first calibration strobe both bitlines 397 mV down, 0.001 mV apart | `function` |
+| function | 100 % at every corner | 100 % at tt | `function` |
+| threshold_error | within +-0.2 count at K = 4, 8, 12 | K = 8: 0.010 count (mismatch draw 1, 1 ns step); 0.098 count (draw 2, the same deck at the 0.5 ns step, run by hand) | `decide --at kcode=8` |
+| calibration_done | at most 100 cycles | 18 cycles (draw 1) | `decide --at kcode=8` |
+| threshold_error_untrimmed | reported | 0.011 count (draw 1) | `decide --at kcode=8` |
+| decisions | 100 % | 100 % (draw 1) | `decide --at kcode=8` |
+| energy | at most 1.0 pJ | 1.19 pJ (draw 1), missed | `decide --at kcode=8` |
+| read_current_sigma | at most 0.02 of a count | 0.0120, 30 draws | `cellread` |
+| bitline_step | at least 20 mV | 45.1 mV | `step` |
+| readout_noise | at most 1.5 mV | 0.91 mV | `noise` |
+| readout_noise_stretch | at most 0.8 mV (stretch) | 0.91 mV, missed | `noise` |
+| hold_margin | at least 150 mV at 1.08 V | 430 mV, least of 30 draws | `hold` |
+| decisions_50mhz | 100 % at K = 12 (stretch) | not run at tt; CI runs it at every corner | `decide50` |
+| evaluation_time | 3 to 8 ns | 6.50 ns | `drivers` |
+| trim_step | at most 0.8 mV, ff_hot, K = 4 | 0.46 mV at ff_hot (0.38 mV at tt, K = 8) | `comparator --corner ff_hot --at kcode=4` |
+| trim_range | at least 58 mV, ss_cold, K = 12 | 86.1 mV at ss_cold (116 mV at tt, K = 8) | `comparator --corner ss_cold --at kcode=12` |
+| model_bitline, logic_bench, logic_bench_checks, reset_test, flow_* , column_area | see the specification | not built yet | signoff/pending |
+
+Run times on one thread at tt (this machine), with the 1 ns step that
+the whole-circuit decks had before design note 13: function 10.0 minutes,
+decide 8.9 minutes a mismatch draw; step 2.3 minutes, drivers 1 minute,
+cellread and hold under 20 s for 30 draws. With the 0.5 ns step the decide
+deck took 12.8 minutes for draw 2 and the function deck 14.4 minutes at
+sf_hot, eight runs sharing the machine. Both whole-circuit benches are over
+their budgets of 6 and 4.5 minutes (design notes, open items).
 
 ## 4. Set-up
 
@@ -92,6 +118,12 @@ The project needs these tools on the machine.
 | Icarus Verilog | d_cosim models of the logic and of the decide bench's search |
 | IHP SG13G2 kit under PDK_ROOT | sg13_lv devices, cap_cmim, sg13g2 standard cells |
 | Python 3 with numpy and pytest | netlist generators, the decide measurement and its tests |
+
+Two limits of ngspice 45's d_cosim shape the logic's wrappers: its Icarus
+shim keeps a port in one 32-bit word and never returns on a wider one, so
+outputs leave in vectors of at most 32 bits; and an adc_bridge reads X
+between in_low and in_high, which Icarus takes as a second clock edge, so
+the bridges have one threshold at vdd/2 (design notes 9 and 11).
 
 ## 6. Files
 
