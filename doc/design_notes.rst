@@ -178,6 +178,9 @@ Seen: function bench, tt, signoff sim, gear at a 1 ns step: stopped at
 1025.4 ns ("cause unrecorded"). Decide bench, tt, K = 8, mismatch draw 2:
 stopped at 1586 ns ("trouble with node xcore.vrwl"). Function bench at
 sf_hot: stopped at 787.5 ns ("trouble with node xbclk.net1").
+After the fix below, the function bench at ss_cold in CI still stopped at
+1430.9 ns ("trouble with node xdut.xcore.xbias.ns"); the 30 decide runs
+and the other four function runs ran through.
 
 Tried, each run by hand on the stopped decks:
 
@@ -280,7 +283,8 @@ weight-0 rows, were all right at tt (mismatch draw 1).
   timing and half rows, which need no input select (about 8 % of the
   transistors), and fewer read-back cycles in the function bench.
 - Convergence: the cause of the stops of note 13 is not found; the 0.5 ns
-  step that cures them costs about a third more time.
+  step that cures most of them costs about a third more time, and the
+  function bench at ss_cold still stops.
 - The read access device's channel transit time, L^2/(mu Vov), comes to
   4.7 to 7.9 ns by hand calculation, above Teval/3 (design review, second table, case 2).
 - Idle rows leak about 3 nA each at ff_hot, small against a count over the

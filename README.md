@@ -69,18 +69,18 @@ met, and the parts not built yet, are listed in signoff/pending.
 | Row | Limit | tt figure | Run |
 |---|---|---|---|
 | function_typical | 100 % | 100 %: done high by 835 ns, 24 decisions right; at the first calibration strobe both bitlines 397 mV down, 0.001 mV apart | `function` |
-| function | 100 % at every corner | 100 % at tt | `function` |
-| threshold_error | within +-0.2 count at K = 4, 8, 12 | K = 8: 0.010 count (mismatch draw 1, 1 ns step); 0.098 count (draw 2, the same deck at the 0.5 ns step, run by hand) | `decide --at kcode=8` |
-| calibration_done | at most 100 cycles | 18 cycles (draw 1) | `decide --at kcode=8` |
-| threshold_error_untrimmed | reported | 0.011 count (draw 1) | `decide --at kcode=8` |
-| decisions | 100 % | 100 % (draw 1) | `decide --at kcode=8` |
-| energy | at most 1.0 pJ | 1.19 pJ (draw 1), missed | `decide --at kcode=8` |
+| function | 100 % at every corner | 100 % at tt, ff_hot, sf_hot, fs_cold; the ss_cold run stops on 'timestep too small' | `function`, in CI's `signoff run` |
+| threshold_error | within +-0.2 count at K = 4, 8, 12 | K = 4: 0.132, 0.019; K = 8: -0.025, 0.098; K = 12: 0.137, 0.126 count (two mismatch draws each; worst over all corners 0.172 at ff_hot, K = 4) | `decide`, in CI's `signoff run` |
+| calibration_done | at most 100 cycles | 18 cycles in every run | `decide`, in CI's `signoff run` |
+| threshold_error_untrimmed | reported | -0.121 to 0.102 count over all runs | `decide`, in CI's `signoff run` |
+| decisions | 100 % | 100 % in every run | `decide`, in CI's `signoff run` |
+| energy | at most 1.0 pJ | 0.95 pJ at K = 4, 1.19 pJ at K = 8, 1.41 pJ at K = 12, missed | `decide`, in CI's `signoff run` |
 | read_current_sigma | at most 0.02 of a count | 0.0120, 30 draws | `cellread` |
 | bitline_step | at least 20 mV | 45.1 mV | `step` |
 | readout_noise | at most 1.5 mV | 0.91 mV | `noise` |
 | readout_noise_stretch | at most 0.8 mV (stretch) | 0.91 mV, missed | `noise` |
 | hold_margin | at least 150 mV at 1.08 V | 430 mV, least of 30 draws | `hold` |
-| decisions_50mhz | 100 % at K = 12 (stretch) | not run at tt; CI runs it at every corner | `decide50` |
+| decisions_50mhz | 100 % at K = 12 (stretch) | no figure at tt: the trimmed search never brackets the trip; only ff_hot gives 100 % | `decide50`, in CI's `signoff run` |
 | evaluation_time | 3 to 8 ns | 6.50 ns | `drivers` |
 | trim_step | at most 0.8 mV, ff_hot, K = 4 | 0.46 mV at ff_hot (0.38 mV at tt, K = 8) | `comparator --corner ff_hot --at kcode=4` |
 | trim_range | at least 58 mV, ss_cold, K = 12 | 86.1 mV at ss_cold (116 mV at tt, K = 8) | `comparator --corner ss_cold --at kcode=12` |
@@ -92,7 +92,9 @@ decide 8.9 minutes a mismatch draw; step 2.3 minutes, drivers 1 minute,
 cellread and hold under 20 s for 30 draws. With the 0.5 ns step the decide
 deck took 12.8 minutes for draw 2 and the function deck 14.4 minutes at
 sf_hot, eight runs sharing the machine. Both whole-circuit benches are over
-their budgets of 6 and 4.5 minutes (design notes, open items).
+their budgets of 6 and 4.5 minutes (design notes, open items). The whole of
+CI (.ci/run on a clean clone) took 72.6 minutes on 8 cores and 521
+CPU-minutes.
 
 ## 4. Set-up
 
