@@ -68,7 +68,7 @@ met, and the parts not built yet, are listed in signoff/pending.
 
 | Row | Limit | tt figure | Run |
 |---|---|---|---|
-| function_typical | 100 % | 100 %: done high by 835 ns, 24 decisions right; at the first calibration strobe both bitlines 397 mV down, 0.001 mV apart | `function` |
+| function_typical | 100 % | 100 % (CI): done high by 835 ns, 24 decisions right; at the first calibration strobe both bitlines 394 mV down, 0.001 mV apart | `function` |
 | function | 100 % at every corner | 100 % at tt, ff_hot, sf_hot, fs_cold; the ss_cold run stops on 'timestep too small' | `function`, in CI's `signoff run` |
 | threshold_error | within +-0.2 count at K = 4, 8, 12 | K = 4: 0.132, 0.019; K = 8: -0.025, 0.098; K = 12: 0.137, 0.126 count (two mismatch draws each; worst over all corners 0.172 at ff_hot, K = 4) | `decide`, in CI's `signoff run` |
 | calibration_done | at most 100 cycles | 18 cycles in every run | `decide`, in CI's `signoff run` |
