@@ -289,3 +289,7 @@ weight-0 rows, were all right at tt (mismatch draw 1).
   4.7 to 7.9 ns by hand calculation, above Teval/3 (design review, second table, case 2).
 - Idle rows leak about 3 nA each at ff_hot, small against a count over the
   window but not yet budgeted.
+- CI time-outs: in the second run of .ci/run on a clean clone all five
+  function runs hit signoff's 20-minute limit, where the first run had
+  finished them in 9.5 to 15.1 minutes; the whole-circuit benches now have
+  30 minutes, signoff's largest, and no CI run has been made with it yet.
