@@ -17,6 +17,11 @@ DONE_EDGE = 21           # first rising edge (t = 40 ns * n) after done
 WRITES = [(0, 1), (1, 0), (2, 1), (3, 0), (4, 0), (5, 1), (6, 1), (7, 0), (3, 1)]
 DECISIONS = 8
 
+# where both decks read the bitlines: before the comparator's kickback
+READ_POINT = ["* bitlines read where the strobe passes 10 % of vdd, before the",
+              "* comparator's kickback pulls them down",
+              ".csparam vread = {vdd/10}"]
+
 
 def final_weights():
     weights = [1] * 16
@@ -125,9 +130,7 @@ def deck():
             "",
             ".save v(vdd) v(dec) v(done) v(clk) v(xdut.xcore.strobe) v(xdut.xcore.rbl_m) v(xdut.xcore.rbl_r)",
             "",
-            "* bitlines read where the strobe passes 10 % of vdd, before the",
-            "* comparator's kickback pulls them down",
-            ".csparam vread = {vdd/10}",
+            *READ_POINT,
             ".control",
             "* d_cosim and its bridges cut trtol to 1 for the whole deck; 7 is",
             "* ngspice's default and keeps the analog step count reasonable",
@@ -217,9 +220,7 @@ def step_deck():
     lines.append(line.rstrip())
     out += [""] + lines + ["xbdec dec_o dec vbench 0 sg13g2_buf_1", "",
                            ".save v(vdd) v(xcore.strobe) v(xcore.rbl_m)", "",
-                           "* bitlines read where the strobe passes 10 % of vdd, before the",
-            "* comparator's kickback pulls them down",
-            ".csparam vread = {vdd/10}",
+                           *READ_POINT,
                            ".control",
                            "* trapezoidal integration and 1 TOhm from every node to ground, as",
                            "* in the whole-circuit decks: with gear the core stopped on",

@@ -90,8 +90,6 @@ CTRL_OUT = (bus("wsel", high_first=True) + ["wbit"] + bus("mask", high_first=Tru
             + bus("trim", TRIM, high_first=True))
 CTRL_IN = ["clk", "rst_n"] + bus("k", 4, high_first=True) + ["we"] + bus("waddr", 4, high_first=True) + ["wdata", "dec"]
 
-# One threshold at vdd/2: an adc_bridge gives UNKNOWN between in_low and
-# in_high, and Icarus counts 0 -> X and X -> 1 as two rising clock edges.
 BRIDGES = """* one threshold at vdd/2: a band between in_low and in_high reads as X,
 * which Icarus takes as a second rising clock edge
 .model {prefix}_adc adc_bridge in_low={{0.5*vdd}} in_high={{0.5*vdd}} rise_delay=20p fall_delay=20p
