@@ -4,6 +4,9 @@ Algaro decide bench: calibration, threshold search and decisions at 25 MHz
 * ============================================================================
 
 .param period = 40n
+.param vcal   = {vdd}
+.param vop    = {vdd}
+.param tdrift = {period}
 .include decide_body.spice
 
 .end

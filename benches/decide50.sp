@@ -4,6 +4,9 @@ Algaro decide50 bench: calibration, threshold search and decisions at 50 MHz
 * ============================================================================
 
 .param period = 20n
+.param vcal   = {vdd}
+.param vop    = {vdd}
+.param tdrift = {period}
 .include decide_body.spice
 
 .end

@@ -6,12 +6,15 @@
 .include ../cells/algaro_column.spice
 .include ../cells/algaro_core.spice
 .include decide_logic.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param kb0 = {kcode - 2*floor(kcode/2)}
 .param kb1 = {floor(kcode/2) - 2*floor(kcode/4)}
 .param kb2 = {floor(kcode/4) - 2*floor(kcode/8)}
 .param kb3 = {floor(kcode/8) - 2*floor(kcode/16)}
+
+* calibration length: row sets every gcd(K, 16) rows, 16 samples in all
+.param spacing = {kb0 > 0.5 ? 1 : kb1 > 0.5 ? 2 : kb2 > 0.5 ? 4 : 8}
+.param done_cycles = {7 + 16 / spacing * (spacing + 4)}
 
 * ----------------------------------------------------------------------------
 * Supplies
@@ -19,9 +22,11 @@
 * The analog supply vdd and the feedback bias carry the energy figure. Bench
 * buffers and the logic's output buffers sit on vbench.
 
-vdd_a   vdd    0 {vdd}
+* The including deck sets the supply during calibration (vcal) and after it
+* (vop), and the time of the step between them (tdrift).
+vdd_a   vdd    0 pwl(0 {vcal} {tdrift} {vcal} {tdrift + 2n} {vop})
 vbench  vbench 0 {vdd}
-vfb_s   vfbsrc 0 {vfb}
+vfb_s   vfbsrc 0 pwl(0 {vcal * vfb / vdd} {tdrift} {vcal * vfb / vdd} {tdrift + 2n} {vop * vfb / vdd})
 rfb     vfbsrc vfb 10k
 
 * ----------------------------------------------------------------------------
@@ -51,7 +56,7 @@ xlogic clk rst_n k0 k1 k2 k3 dec
 + mask0_i mask1_i mask2_i mask3_i mask4_i mask5_i mask6_i mask7_i
 + mask8_i mask9_i mask10_i mask11_i mask12_i mask13_i mask14_i mask15_i
 + rep0_i rep1_i rep2_i rep3_i rep4_i rep5_i rep6_i rep7_i
-+ rep8_i rep9_i rep10_i rep11_i rep12_i rep13_i rep14_i rep15_i
++ rep8_i rep9_i rep10_i rep11_i
 + sel_i half_en_i done
 + trim0_i trim1_i trim2_i trim3_i trim4_i trim5_i trim6_i trim7_i trim8_i trim9_i trim10_i
 + x0 x1 x2 x3 x4 x5 x6 x7 x8 x9 x10 x11 x12 x13 x14 x15
@@ -65,7 +70,7 @@ xcore clk x0 x1 x2 x3 x4 x5 x6 x7 x8 x9 x10 x11 x12 x13 x14 x15
 + mask0_i mask1_i mask2_i mask3_i mask4_i mask5_i mask6_i mask7_i
 + mask8_i mask9_i mask10_i mask11_i mask12_i mask13_i mask14_i mask15_i
 + rep0_i rep1_i rep2_i rep3_i rep4_i rep5_i rep6_i rep7_i
-+ rep8_i rep9_i rep10_i rep11_i rep12_i rep13_i rep14_i rep15_i
++ rep8_i rep9_i rep10_i rep11_i
 + sel_i half_en_i
 + trim0_i trim1_i trim2_i trim3_i trim4_i trim5_i trim6_i trim7_i trim8_i trim9_i trim10_i
 + dec vfb vdd 0 algaro_core
@@ -93,11 +98,13 @@ cstepr 0       xcore.rbl_r 20f
 
 .save v(clk) v(rst_n) v(done) v(dec) v(xcore.strobe) v(xcore.rbl_m) v(xcore.rbl_r)
 + v(expect_a) v(phase2_a) v(phase1_a) v(phase0_a) v(vdd) v(vfbsrc) i(vdd_a) i(vfb_s)
++ v(trim0_i) v(trim1_i) v(trim2_i) v(trim3_i) v(trim4_i) v(trim5_i) v(trim6_i) v(trim7_i)
++ v(trim8_i) v(trim9_i) v(trim10_i)
 
 * KLU solver: 81 s where Sparse 1.3 took 91 s on the function deck to
 * 300 ns, tt
 .option klu
-.tran 0.5n {48*period}
+.tran 0.5n {(done_cycles + 30) * period}
 
 .control
 * d_cosim and its bridges cut trtol to 1 for the whole deck; 7 is ngspice's
@@ -109,6 +116,6 @@ option rshunt=1e12
 set wr_singlescale
 set wr_vecnames
 run
-wrdata decide_wave.txt v(clk) v(rst_n) v(done) v(dec) v(xcore.strobe) v(xcore.rbl_m) v(xcore.rbl_r) v(expect_a) v(phase2_a) v(phase1_a) v(phase0_a) v(vdd) v(vfbsrc) i(vdd_a) i(vfb_s)
+wrdata decide_wave.txt v(clk) v(rst_n) v(done) v(dec) v(xcore.strobe) v(xcore.rbl_m) v(xcore.rbl_r) v(expect_a) v(phase2_a) v(phase1_a) v(phase0_a) v(vdd) v(vfbsrc) i(vdd_a) i(vfb_s) v(trim0_i) v(trim1_i) v(trim2_i) v(trim3_i) v(trim4_i) v(trim5_i) v(trim6_i) v(trim7_i) v(trim8_i) v(trim9_i) v(trim10_i)
 .endc
 

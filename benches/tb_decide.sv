@@ -12,7 +12,7 @@
 module tb_decide (
   input  logic [6:0]  in_bits,
   output logic [16:0] out_row,   // wsel, wbit
-  output logic [31:0] out_cal,   // mask, rep
+  output logic [27:0] out_cal,   // mask, rep rows 0 to 11
   output logic [13:0] out_ctl,   // sel, half_en, done, trim
   output logic [15:0] out_x,     // x
   output logic [12:0] out_mark   // expect, phase, step
@@ -174,7 +174,7 @@ module tb_decide (
   wire [8:0]  step     = searching ? 9'(middle + 10'sd256) : 9'd256;
 
   assign out_row  = {wsel, wbit};
-  assign out_cal  = {mask, rep};
+  assign out_cal  = {mask, rep[11:0]};
   assign out_ctl  = {sel, half_en, done, trim_out};
   assign out_x    = x;
   assign out_mark = {expect_one, phase, step};

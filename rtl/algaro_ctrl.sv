@@ -25,24 +25,36 @@ module algaro_ctrl (
   // --------------------------------------------------------------------------
   // Search plan
   // --------------------------------------------------------------------------
-  // Trim bits 10 to 1 are searched, bit 0 is the half step added at done.
-  // Bits 10 to 4 take one decision each, bits 3 to 1 a majority of three.
+  // A coarse walk moves the code up or down by 512, 256, ... 32, one decision
+  // each, on rotating row sets. A fine search then runs once for every main
+  // row set of the partition that weighs each row equally: sets of K rows
+  // starting every g rows, g = gcd(K, 16), so 16/g sets. Each fine search
+  // starts from the coarse code and moves it by 16, 8, 4, 2 and 1, then by 1
+  // for g - 1 more votes, so a wrong early decision is walked back. The code
+  // after each of the last g moves of every set is summed: sixteen samples in
+  // all at every K, whose mean is the final code. It resolves half a code and
+  // averages the comparator's noise (0.92 mV rms, about three codes) down to
+  // about one code. Done comes 5 + 16/g * (g + 4) + 2 cycles after reset,
+  // 31 at K = 8 and 87 at odd K.
 
-  localparam int TRIM_BITS  = 11;
-  localparam int SINGLE_MSB = 10;
-  localparam int SINGLE_LSB = 4;
-  localparam int VOTES      = 3;
-  localparam logic [10:0] MID_SCALE = 11'd1024;
+  localparam logic [10:0] MID_SCALE    = 11'd1024;
+  localparam logic [10:0] FIRST_STEP   = 11'd512;
+  localparam logic [10:0] LAST_COARSE  = 11'd32;
+  localparam logic [10:0] FIRST_FINE   = 11'd16;
+  localparam int          BINARY_FINE  = 5;
+  localparam int          SAMPLES_LOG2 = 4;
 
-  typedef enum logic [1:0] {IDLE, WRITE_ONES, SEARCH, READY} state_t;
+  typedef enum logic [2:0] {IDLE, WRITE_ONES, COARSE, FINE, READY} state_t;
 
   state_t      state;
   logic [3:0]  k_held;
-  logic [3:0]  bit_index;
-  logic [1:0]  vote_count;
-  logic [1:0]  ones_count;
-  logic [3:0]  decision;
   logic [10:0] code;
+  logic [10:0] base;
+  logic [10:0] step;
+  logic [3:0]  decision;
+  logic [3:0]  set_index;
+  logic [3:0]  fine_count;
+  logic [14:0] code_sum;
 
   // --------------------------------------------------------------------------
   // K clamp
@@ -57,8 +69,7 @@ module algaro_ctrl (
   // --------------------------------------------------------------------------
   // Row sets
   // --------------------------------------------------------------------------
-  // Rows start .. start+K-1, modulo 16. For K a multiple of four the start
-  // steps by four, otherwise by one, so every main row carries equal weight.
+  // Rows start .. start+K-1, modulo 16.
 
   function automatic logic [15:0] row_set(input logic [3:0] start, input logic [3:0] count);
     logic [31:0] run;
@@ -66,32 +77,48 @@ module algaro_ctrl (
     return run[15:0] | run[31:16];
   endfunction
 
-  function automatic logic [3:0] rotation(input logic [3:0] index, input logic [3:0] count);
-    if (count[1:0] == 2'b00) return {index[1:0], 2'b00};
-    else                     return index;
+  // gcd(K, 16) for K from 4 to 12
+  function automatic logic [3:0] set_spacing(input logic [3:0] count);
+    if (count[0])      return 4'd1;
+    else if (count[1]) return 4'd2;
+    else if (count[2]) return 4'd4;
+    else               return 4'd8;
   endfunction
 
-  function automatic logic majority_is_one(input logic [1:0] ones);
-    return ones >= 2'd2;
+  wire [3:0] spacing   = set_spacing(k_held);
+  wire [3:0] last_set  = 4'((16 / spacing) - 1);
+  wire [3:0] last_vote = 4'(BINARY_FINE - 1) + spacing - 4'd1;
+  wire [3:0] set_start = 4'(set_index * spacing);
+
+  // --------------------------------------------------------------------------
+  // Code moves
+  // --------------------------------------------------------------------------
+  // dec = 1 means the code is too high. Moves saturate at the code's ends.
+
+  function automatic logic [10:0] move(input logic [10:0] value, input logic [10:0] delta,
+                                       input logic down);
+    if (down) return (value > delta) ? value - delta : 11'd0;
+    else      return (value < 11'd2047 - delta) ? value + delta : 11'd2047;
   endfunction
+
+  wire [10:0] code_next = move(code, step, dec);
+  wire [14:0] sum_next  = code_sum + {4'd0, code_next};
 
   // --------------------------------------------------------------------------
   // Sequencer
   // --------------------------------------------------------------------------
 
-  wire last_vote    = (bit_index >= SINGLE_LSB) || (vote_count == VOTES - 1);
-  wire [1:0] ones_now = ones_count + {1'b0, dec};
-  wire keep_bit     = (bit_index >= SINGLE_LSB) ? !dec : !majority_is_one(ones_now);
-
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state      <= IDLE;
       k_held     <= 4'd4;
-      bit_index  <= 4'd0;
-      vote_count <= 2'd0;
-      ones_count <= 2'd0;
-      decision   <= 4'd0;
       code       <= MID_SCALE;
+      base       <= MID_SCALE;
+      step       <= FIRST_STEP;
+      decision   <= 4'd0;
+      set_index  <= 4'd0;
+      fine_count <= 4'd0;
+      code_sum   <= 15'd0;
       done       <= 1'b0;
     end else begin
       case (state)
@@ -101,31 +128,45 @@ module algaro_ctrl (
         end
 
         WRITE_ONES: begin
-          bit_index  <= SINGLE_MSB[3:0];
-          vote_count <= 2'd0;
-          ones_count <= 2'd0;
-          decision   <= 4'd0;
-          code       <= 11'd1 << SINGLE_MSB;
-          state      <= SEARCH;
+          code     <= MID_SCALE;
+          step     <= FIRST_STEP;
+          decision <= 4'd0;
+          code_sum <= 15'd0;
+          state    <= COARSE;
         end
 
-        SEARCH: begin
+        COARSE: begin
+          code     <= code_next;
+          base     <= code_next;
           decision <= decision + 4'd1;
-          if (!last_vote) begin
-            vote_count <= vote_count + 2'd1;
-            ones_count <= ones_now;
+          if (step == LAST_COARSE) begin
+            step       <= FIRST_FINE;
+            set_index  <= 4'd0;
+            fine_count <= 4'd0;
+            state      <= FINE;
           end else begin
-            vote_count <= 2'd0;
-            ones_count <= 2'd0;
-            if (bit_index == 4'd1) begin
-              code  <= (keep_bit ? code : code & ~(11'd1 << bit_index)) | 11'd1;
+            step <= step >> 1;
+          end
+        end
+
+        FINE: begin
+          if (fine_count >= 4'(BINARY_FINE - 1)) code_sum <= sum_next;
+          if (fine_count == last_vote) begin
+            fine_count <= 4'd0;
+            step       <= FIRST_FINE;
+            code       <= base;
+            if (set_index == last_set) begin
+              // mean of the sixteen samples, rounded
+              code  <= 11'((sum_next + 15'd8) >> SAMPLES_LOG2);
               done  <= 1'b1;
               state <= READY;
             end else begin
-              code      <= (keep_bit ? code : code & ~(11'd1 << bit_index))
-                           | (11'd1 << (bit_index - 4'd1));
-              bit_index <= bit_index - 4'd1;
+              set_index <= set_index + 4'd1;
             end
+          end else begin
+            code       <= code_next;
+            fine_count <= fine_count + 4'd1;
+            if (step != 11'd1) step <= step >> 1;
           end
         end
 
@@ -154,12 +195,17 @@ module algaro_ctrl (
     end
   end
 
-  wire searching = (state == SEARCH);
+  always_comb begin
+    case (state)
+      COARSE:  mask = row_set(decision, k_held);
+      FINE:    mask = row_set(set_start, k_held);
+      default: mask = 16'd0;
+    endcase
+  end
 
   assign trim    = code;
   assign sel     = done;
   assign half_en = done;
-  assign rep     = (state == SEARCH || state == READY) ? row_set(4'd0, k_held) : 16'd0;
-  assign mask    = searching ? row_set(rotation(decision, k_held), k_held) : 16'd0;
+  assign rep     = (state == COARSE || state == FINE || state == READY) ? row_set(4'd0, k_held) : 16'd0;
 
 endmodule

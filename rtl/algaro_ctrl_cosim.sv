@@ -11,7 +11,7 @@
 module algaro_ctrl_cosim (
   input  logic [12:0] in_bits,
   output logic [16:0] out_row,   // wsel, wbit
-  output logic [31:0] out_cal,   // mask, rep
+  output logic [27:0] out_cal,   // mask, rep rows 0 to 11
   output logic [13:0] out_ctl    // sel, half_en, done, trim
 );
 
@@ -38,7 +38,7 @@ module algaro_ctrl_cosim (
   );
 
   assign out_row = {wsel, wbit};
-  assign out_cal = {mask, rep};
+  assign out_cal = {mask, rep[11:0]};
   assign out_ctl = {sel, half_en, done, trim};
 
 endmodule

@@ -16,7 +16,8 @@ SEARCH_CYCLES = 8
 DECISION_CYCLES = 8
 REQUIRED = ["clk", "rst_n", "done", "dec", "xcore.strobe", "xcore.rbl_m", "xcore.rbl_r",
             "expect_a", "phase2_a", "phase1_a", "phase0_a", "vdd", "vfbsrc", "vdd_a#branch",
-            "vfb_s#branch"]
+            "vfb_s#branch"] + [f"trim{b}_i" for b in range(11)]
+MID_SCALE = 1024
 
 
 class MeasureError(Exception):
@@ -80,6 +81,10 @@ def value_at(waves, name, t):
 
 def bit_at(waves, name, t, half):
     return 1 if value_at(waves, name, t) > half else 0
+
+
+def code_at(waves, t, half):
+    return sum(bit_at(waves, f"trim{b}_i", t, half) << b for b in range(11))
 
 
 def bracket_trip(points):
@@ -147,8 +152,11 @@ def measure(waves):
     if count_step <= 0:
         raise MeasureError(f"bitline at K+1 ({v_k1:.4f} V) is not below K ({v_k:.4f} V)")
 
+    code = code_at(waves, trimmed[0]["strobe"], half)
     figures = {
         "done_cycles": done_cycles,
+        "trim_code": code,
+        "trim_offset_codes": code - MID_SCALE,
         "count_step_mv": 1e3 * count_step,
         "bitline_k_v": v_k,
         "replica_k_v": trimmed[0]["replica"],

@@ -13,7 +13,7 @@ K = 8
 PERIOD = 40.0            # ns
 EDGE = 0.5               # ns, bench source edges
 RELEASE = 50.0           # ns, reset release
-DONE_EDGE = 21           # first rising edge (t = 40 ns * n) after done
+DONE_EDGE = 34           # first rising edge (t = 40 ns * n) after done at K = 8
 WRITES = [(0, 1), (1, 0), (2, 1), (3, 0), (4, 0), (5, 1), (6, 1), (7, 0), (3, 1)]
 DECISIONS = 8
 
@@ -99,7 +99,6 @@ def deck():
            ".include ../cells/algaro_column.spice",
            ".include ../cells/algaro_core.spice",
            ".include ../cells/algaro.spice",
-           ".include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
            "",
            "* KLU solver: 81 s where Sparse 1.3 took 91 s on this deck to 300 ns, tt",
            ".option klu",
@@ -182,7 +181,7 @@ def step_deck():
         checks.append((count, edge + PERIOD / 2))
     stop = (3 + len(STEP_COUNTS)) * PERIOD
     core_pins = (["clk"] + [f"x{r}" for r in range(16)] + [f"wsel{r}" for r in range(16)] + ["wbit"]
-                 + [f"mask{r}" for r in range(16)] + ["vss"] * 16 + ["vss", "vss"]
+                 + [f"mask{r}" for r in range(16)] + ["vss"] * 12 + ["vss", "vss"]
                  + ["vss"] * 10 + ["trim10", "dec", "vfb", "vdd", "vss"])
     out = ["Algaro step bench: main bitline at the strobe for counts 3 to 13",
            "* " + "=" * 76,
@@ -192,7 +191,6 @@ def step_deck():
            "",
            ".include ../cells/algaro_column.spice",
            ".include ../cells/algaro_core.spice",
-           ".include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
            "",
            "vdd_a  vdd    0 {vdd}",
            "vbench vbench 0 {vdd}",

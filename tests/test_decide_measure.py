@@ -31,6 +31,11 @@ def test_count_step_and_levels(known):
     assert known["bitline_k_v"] == pytest.approx(0.900, abs=1e-4)
 
 
+def test_trim_code_found(known):
+    assert known["trim_code"] == 1100
+    assert known["trim_offset_codes"] == 76
+
+
 def test_decisions_energy_and_done(known):
     assert known["correct_pct"] == pytest.approx(87.5)
     assert known["energy_pj"] == pytest.approx(0.48, rel=0.02)

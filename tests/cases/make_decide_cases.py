@@ -5,7 +5,8 @@
 """Writes decide_known.txt, decide_garbled.txt and decide_no_strobe.txt beside
 this script. Known figures of decide_known.txt: done after 19 cycles, bitline
 step 25 mV, trimmed threshold error +0.2 count, untrimmed -0.3 count, 7 of 8
-decisions right, 0.48 pJ a cycle."""
+decisions right, 0.48 pJ a cycle, trim code 1100 found, held at 1024 in the
+untrimmed search."""
 
 from pathlib import Path
 
@@ -16,7 +17,8 @@ TRIP_TRIMMED = V_K - 0.7 * (V_K - V_K1)
 TRIP_UNTRIMMED = V_K - 0.2 * (V_K - V_K1)
 NAMES = ["time", "v(clk)", "v(rst_n)", "v(done)", "v(dec)", "v(xcore.strobe)", "v(xcore.rbl_m)",
          "v(xcore.rbl_r)", "v(expect_a)", "v(phase2_a)", "v(phase1_a)", "v(phase0_a)", "v(vdd)",
-         "v(vfbsrc)", "i(vdd_a)", "i(vfb_s)"]
+         "v(vfbsrc)", "i(vdd_a)", "i(vfb_s)"] + [f"v(trim{b}_i)" for b in range(11)]
+TRIM_FOUND, TRIM_MID = 1100, 1024
 
 
 def cycles():
@@ -42,6 +44,10 @@ def cycles():
     return out
 
 
+def trim_bits(code):
+    return [VDD * ((code >> b) & 1) for b in range(11)]
+
+
 def rows(strobe=True):
     table = []
     dec_level = 0.0
@@ -49,7 +55,7 @@ def rows(strobe=True):
     released = 50e-9
     plan = cycles()
     done_cycle = 19
-    table.append([0.0] + [0.0] * 11 + [VDD, VDD, -10e-6, 0.0])
+    table.append([0.0] + [0.0] * 11 + [VDD, VDD, -10e-6, 0.0] + trim_bits(TRIM_MID))
     for n, cycle in enumerate(plan):
         t0 = start + n * PERIOD
         phase = cycle["phase"]
@@ -63,8 +69,9 @@ def rows(strobe=True):
             main = cycle["main"] if 20e-9 < offset < 39.5e-9 else VDD
             rst = VDD if t > released else 0.0
             done = VDD if n > done_cycle or (n == done_cycle and offset > 1e-8) else 0.0
+            code = TRIM_MID if phase == 2 else TRIM_FOUND
             table.append([t, VDD * clk, rst, done, dec_level, stb, main, V_K - 0.0125] +
-                         [VDD * cycle["expect"]] + bits + [VDD, VDD, -10e-6, 0.0])
+                         [VDD * cycle["expect"]] + bits + [VDD, VDD, -10e-6, 0.0] + trim_bits(code))
     return table
 
 
