@@ -14,7 +14,7 @@
 
 * calibration length: row sets every gcd(K, 16) rows, 16 samples in all
 .param spacing = {kb0 > 0.5 ? 1 : kb1 > 0.5 ? 2 : kb2 > 0.5 ? 4 : 8}
-.param done_cycles = {7 + 16 / spacing * (spacing + 4)}
+.param done_cycles = {8 + 16 / spacing * (spacing + 3)}
 
 * ----------------------------------------------------------------------------
 * Supplies

@@ -25,36 +25,42 @@ module algaro_ctrl (
   // --------------------------------------------------------------------------
   // Search plan
   // --------------------------------------------------------------------------
-  // A coarse walk moves the code up or down by 512, 256, ... 32, one decision
-  // each, on rotating row sets. A fine search then runs once for every main
-  // row set of the partition that weighs each row equally: sets of K rows
-  // starting every g rows, g = gcd(K, 16), so 16/g sets. Each fine search
-  // starts from the coarse code and moves it by 16, 8, 4, 2 and 1, then by 1
-  // for g - 1 more votes, so a wrong early decision is walked back. The code
-  // after each of the last g moves of every set is summed: sixteen samples in
-  // all at every K, whose mean is the final code. It resolves half a code and
-  // averages the comparator's noise (0.92 mV rms, about three codes) down to
-  // about one code. Done comes 5 + 16/g * (g + 4) + 2 cycles after reset,
-  // 31 at K = 8 and 87 at odd K.
+  // The trim's fine segment (bits 4 to 0) spans a little more than one step
+  // of bit 5, so a code number is a monotonic measure of the offset only
+  // inside one fine segment. A successive approximation sets bits 10 to 5,
+  // one decision each, on rotating row sets, each trial with the fine value
+  // at 2 so that the chosen segment holds the trip with a margin at both
+  // ends; the trim's overlap lets the lower bits correct a wrong decision.
+  // A fine search then runs once for every main row set of the partition
+  // that weighs each row equally: sets of K rows starting every g rows,
+  // g = gcd(K, 16), so 16/g sets. Each moves the fine value from 16 by 8, 4,
+  // 2 and 1, then by 1 for g - 1 more votes, within 0 to 31, so a wrong early
+  // decision is walked back. The fine value after each of the last g moves
+  // of every set is summed, sixteen samples at every K, and their mean is the
+  // final fine value. It resolves half a code and averages the comparator's
+  // noise (0.92 mV rms, about three codes) down to about one code. Done comes
+  // 8 + 16/g * (g + 3) cycles after reset: 30 at K = 8, 36 at K = 4 and 12,
+  // 72 at odd K.
 
-  localparam logic [10:0] MID_SCALE    = 11'd1024;
-  localparam logic [10:0] FIRST_STEP   = 11'd512;
-  localparam logic [10:0] LAST_COARSE  = 11'd32;
-  localparam logic [10:0] FIRST_FINE   = 11'd16;
-  localparam int          BINARY_FINE  = 5;
-  localparam int          SAMPLES_LOG2 = 4;
+  localparam logic [5:0] COARSE_FIRST = 6'd32;
+  localparam logic [4:0] FINE_TRIAL   = 5'd2;
+  localparam logic [4:0] FINE_START   = 5'd16;
+  localparam logic [4:0] FINE_STEP    = 5'd8;
+  localparam int         BINARY_FINE  = 4;
+  localparam int         SAMPLES_LOG2 = 4;
 
   typedef enum logic [2:0] {IDLE, WRITE_ONES, COARSE, FINE, READY} state_t;
 
   state_t      state;
   logic [3:0]  k_held;
-  logic [10:0] code;
-  logic [10:0] base;
-  logic [10:0] step;
+  logic [5:0]  coarse;
+  logic [5:0]  coarse_bit;
+  logic [4:0]  fine;
+  logic [4:0]  fine_step;
   logic [3:0]  decision;
   logic [3:0]  set_index;
   logic [3:0]  fine_count;
-  logic [14:0] code_sum;
+  logic [8:0]  fine_sum;
 
   // --------------------------------------------------------------------------
   // K clamp
@@ -91,18 +97,20 @@ module algaro_ctrl (
   wire [3:0] set_start = 4'(set_index * spacing);
 
   // --------------------------------------------------------------------------
-  // Code moves
+  // Moves
   // --------------------------------------------------------------------------
-  // dec = 1 means the code is too high. Moves saturate at the code's ends.
+  // dec = 1 means the code is too high. Fine moves saturate at 0 and 31.
 
-  function automatic logic [10:0] move(input logic [10:0] value, input logic [10:0] delta,
-                                       input logic down);
-    if (down) return (value > delta) ? value - delta : 11'd0;
-    else      return (value < 11'd2047 - delta) ? value + delta : 11'd2047;
+  wire [5:0] coarse_trial = coarse | coarse_bit;
+
+  function automatic logic [4:0] move_fine(input logic [4:0] value, input logic [4:0] delta,
+                                           input logic down);
+    if (down) return (value > delta) ? value - delta : 5'd0;
+    else      return (value < 5'd31 - delta) ? value + delta : 5'd31;
   endfunction
 
-  wire [10:0] code_next = move(code, step, dec);
-  wire [14:0] sum_next  = code_sum + {4'd0, code_next};
+  wire [4:0] fine_next = move_fine(fine, fine_step, dec);
+  wire [8:0] sum_next  = fine_sum + {4'd0, fine_next};
 
   // --------------------------------------------------------------------------
   // Sequencer
@@ -110,16 +118,17 @@ module algaro_ctrl (
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      state      <= IDLE;
-      k_held     <= 4'd4;
-      code       <= MID_SCALE;
-      base       <= MID_SCALE;
-      step       <= FIRST_STEP;
-      decision   <= 4'd0;
-      set_index  <= 4'd0;
-      fine_count <= 4'd0;
-      code_sum   <= 15'd0;
-      done       <= 1'b0;
+      state       <= IDLE;
+      k_held      <= 4'd4;
+      coarse      <= 6'd0;
+      coarse_bit  <= COARSE_FIRST;
+      fine        <= FINE_START;
+      fine_step   <= FINE_STEP;
+      decision    <= 4'd0;
+      set_index   <= 4'd0;
+      fine_count  <= 4'd0;
+      fine_sum    <= 9'd0;
+      done        <= 1'b0;
     end else begin
       case (state)
         IDLE: begin
@@ -128,45 +137,44 @@ module algaro_ctrl (
         end
 
         WRITE_ONES: begin
-          code     <= MID_SCALE;
-          step     <= FIRST_STEP;
-          decision <= 4'd0;
-          code_sum <= 15'd0;
-          state    <= COARSE;
+          coarse      <= 6'd0;
+          coarse_bit  <= COARSE_FIRST;
+          fine        <= FINE_START;
+          decision    <= 4'd0;
+          fine_sum    <= 9'd0;
+          state       <= COARSE;
         end
 
         COARSE: begin
-          code     <= code_next;
-          base     <= code_next;
-          decision <= decision + 4'd1;
-          if (step == LAST_COARSE) begin
-            step       <= FIRST_FINE;
+          if (!dec) coarse <= coarse_trial;
+          coarse_bit <= coarse_bit >> 1;
+          decision   <= decision + 4'd1;
+          if (coarse_bit == 6'd1) begin
+            fine_step  <= FINE_STEP;
             set_index  <= 4'd0;
             fine_count <= 4'd0;
             state      <= FINE;
-          end else begin
-            step <= step >> 1;
           end
         end
 
         FINE: begin
-          if (fine_count >= 4'(BINARY_FINE - 1)) code_sum <= sum_next;
+          if (fine_count >= 4'(BINARY_FINE - 1)) fine_sum <= sum_next;
           if (fine_count == last_vote) begin
             fine_count <= 4'd0;
-            step       <= FIRST_FINE;
-            code       <= base;
+            fine_step  <= FINE_STEP;
             if (set_index == last_set) begin
               // mean of the sixteen samples, rounded
-              code  <= 11'((sum_next + 15'd8) >> SAMPLES_LOG2);
+              fine  <= 5'((sum_next + 9'd8) >> SAMPLES_LOG2);
               done  <= 1'b1;
               state <= READY;
             end else begin
+              fine      <= FINE_START;
               set_index <= set_index + 4'd1;
             end
           end else begin
-            code       <= code_next;
+            fine       <= fine_next;
             fine_count <= fine_count + 4'd1;
-            if (step != 11'd1) step <= step >> 1;
+            if (fine_step != 5'd1) fine_step <= fine_step >> 1;
           end
         end
 
@@ -203,7 +211,7 @@ module algaro_ctrl (
     endcase
   end
 
-  assign trim    = code;
+  assign trim    = (state == COARSE) ? {coarse_trial, FINE_TRIAL} : {coarse, fine};
   assign sel     = done;
   assign half_en = done;
   assign rep     = (state == COARSE || state == FINE || state == READY) ? row_set(4'd0, k_held) : 16'd0;

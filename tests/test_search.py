@@ -71,10 +71,20 @@ def worst_error(bench, table_path, table, targets, **kwargs):
 # Known answers
 # ----------------------------------------------------------------------------
 
-def test_linear_table_lands_within_one_code(bench, tmp_path):
+def test_linear_table_lands_within_two_codes(bench, tmp_path):
+    # Without the trim's overlap the top two codes of a fine segment are out
+    # of reach, because the coarse trials sit at fine value 2.
     table = (np.arange(CODES) - 1024) * CODE_UV
     path = write_ints(tmp_path / "linear.txt", table)
     targets = [table[c] + offset for c in BOUNDARIES[::4] for offset in (-0.3 * CODE_UV, 0.4 * CODE_UV)]
+    worst, _ = worst_error(bench, path, table, targets)
+    assert worst <= 2 * CODE_UV
+
+
+def test_linear_table_inside_a_segment_within_one_code(bench, tmp_path):
+    table = (np.arange(CODES) - 1024) * CODE_UV
+    path = write_ints(tmp_path / "linear.txt", table)
+    targets = [table[c + 16] + offset for c in BOUNDARIES[::4] for offset in (-0.3 * CODE_UV, 0.4 * CODE_UV)]
     worst, _ = worst_error(bench, path, table, targets)
     assert worst <= CODE_UV
 
@@ -151,6 +161,21 @@ def test_random_rows_weigh_equally(bench, tmp_path, k):
         rows = write_ints(tmp_path / "rows.txt", offsets)
         errors.append(run(bench, path, -2000, k=k, rows=rows)["error_uv"])
     assert max(abs(e) for e in errors) <= 3 * CODE_UV
+
+
+@pytest.mark.parametrize("k", [4, 8, 12])
+def test_overlapping_trim_with_rows_and_noise(bench, tmp_path, k):
+    # 1.15 overlap, 1.2 % cell sigma and 0.92 mV noise on a 40 mV count, the
+    # target drawn anywhere in the middle half of the range
+    table = segmented_table(1.15)
+    path = write_ints(tmp_path / "overlap.txt", table)
+    draws = np.random.default_rng(100 + k)
+    errors = []
+    for seed in range(20):
+        rows = write_ints(tmp_path / "rows.txt", draws.normal(0, 480, 16))
+        target = draws.uniform(table[512], table[1536])
+        errors.append(run(bench, path, target, k=k, noise_uv=920, seed=seed + 1, rows=rows)["error_uv"])
+    assert max(abs(e) for e in errors) <= 0.05 * 40000
 
 
 # ----------------------------------------------------------------------------
