@@ -12,9 +12,10 @@
 .param kb2 = {floor(kcode/4) - 2*floor(kcode/8)}
 .param kb3 = {floor(kcode/8) - 2*floor(kcode/16)}
 
-* calibration length: row sets every gcd(K, 16) rows, 16 samples in all
+* calibration length: row sets every g = gcd(K, 16) rows, g/2 samples a set
 .param spacing = {kb0 > 0.5 ? 1 : kb1 > 0.5 ? 2 : kb2 > 0.5 ? 4 : 8}
-.param done_cycles = {8 + 16 / spacing * (spacing + 3)}
+.param samples = {spacing > 1.5 ? spacing / 2 : 1}
+.param done_cycles = {8 + 16 / spacing * (samples + 3)}
 
 * ----------------------------------------------------------------------------
 * Supplies

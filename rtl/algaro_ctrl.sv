@@ -34,20 +34,19 @@ module algaro_ctrl (
   // A fine search then runs once for every main row set of the partition
   // that weighs each row equally: sets of K rows starting every g rows,
   // g = gcd(K, 16), so 16/g sets. Each moves the fine value from 16 by 8, 4,
-  // 2 and 1, then by 1 for g - 1 more votes, within 0 to 31, so a wrong early
-  // decision is walked back. The fine value after each of the last g moves
-  // of every set is summed, sixteen samples at every K, and their mean is the
-  // final fine value. It resolves half a code and averages the comparator's
-  // noise (0.92 mV rms, about three codes) down to about one code. Done comes
-  // 8 + 16/g * (g + 3) cycles after reset: 30 at K = 8, 36 at K = 4 and 12,
-  // 72 at odd K.
+  // 2 and 1, then by 1 for s - 1 more votes, within 0 to 31, so a wrong early
+  // decision is walked back. The fine value after each of the last s moves
+  // of every set is summed, s = g/2 (one at odd K), so eight samples in all,
+  // sixteen at odd K, and their mean is the final fine value. It resolves
+  // half a code and averages the comparator's noise (0.92 mV rms, about three
+  // codes) down to about one code. Done comes 8 + 16/g * (s + 3) cycles after
+  // reset: 22 at K = 8, 28 at K = 4 and 12, 40 at K = 6 and 10, 72 at odd K.
 
   localparam logic [5:0] COARSE_FIRST = 6'd32;
   localparam logic [4:0] FINE_TRIAL   = 5'd2;
   localparam logic [4:0] FINE_START   = 5'd16;
   localparam logic [4:0] FINE_STEP    = 5'd8;
   localparam int         BINARY_FINE  = 4;
-  localparam int         SAMPLES_LOG2 = 4;
 
   typedef enum logic [2:0] {IDLE, WRITE_ONES, COARSE, FINE, READY} state_t;
 
@@ -92,9 +91,16 @@ module algaro_ctrl (
   endfunction
 
   wire [3:0] spacing   = set_spacing(k_held);
+  wire [3:0] samples   = spacing[0] ? 4'd1 : spacing >> 1;
   wire [3:0] last_set  = 4'((16 / spacing) - 1);
-  wire [3:0] last_vote = 4'(BINARY_FINE - 1) + spacing - 4'd1;
+  wire [3:0] last_vote = 4'(BINARY_FINE - 1) + samples - 4'd1;
   wire [3:0] set_start = 4'(set_index * spacing);
+
+  // mean of eight samples, or of sixteen at odd K, rounded
+  function automatic logic [4:0] mean_fine(input logic [8:0] sum, input logic sixteen);
+    if (sixteen) return 5'((sum + 9'd8) >> 4);
+    else         return 5'((sum + 9'd4) >> 3);
+  endfunction
 
   // --------------------------------------------------------------------------
   // Moves
@@ -163,8 +169,7 @@ module algaro_ctrl (
             fine_count <= 4'd0;
             fine_step  <= FINE_STEP;
             if (set_index == last_set) begin
-              // mean of the sixteen samples, rounded
-              fine  <= 5'((sum_next + 9'd8) >> SAMPLES_LOG2);
+              fine  <= mean_fine(sum_next, spacing[0]);
               done  <= 1'b1;
               state <= READY;
             end else begin

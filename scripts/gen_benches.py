@@ -13,7 +13,7 @@ K = 8
 PERIOD = 40.0            # ns
 EDGE = 0.5               # ns, bench source edges
 RELEASE = 50.0           # ns, reset release
-DONE_EDGE = 33           # first rising edge (t = 40 ns * n) after done at K = 8
+DONE_EDGE = 25           # first rising edge (t = 40 ns * n) after done at K = 8
 WRITES = [(0, 1), (1, 0), (2, 1), (3, 0), (4, 0), (5, 1), (6, 1), (7, 0), (3, 1)]
 DECISIONS = 8
 
