@@ -1,26 +1,147 @@
-Algaro comparator bench: offset, trim step and trim range
+Algaro comparator bench: periodic flip points, trim step, range and coverage
 * ----------------------------------------------------------------------------
-* comparator.sp  Comparator, trim and latch: offset and trim figures
+* comparator.sp  Comparator, trim and latch deciding every 40 ns
 * ----------------------------------------------------------------------------
-* The flip point is the input difference V(inm) - V(inr) at which dec changes.
-* Each point is found by bisection over single decisions, each a short
-* transient from the reset state, so no decision leaves a memory in the next.
+* The deck holds two circuits, chosen by the parameter stage. Stage 0 is the
+* read path as the step bench builds it (core, all-ones main column): it
+* gives the main bitline at the strobe for counts K and K+1. Stage 1 is the
+* comparator, trim and latch alone on bitline loads at the common mode and
+* count step that stage 0 measured. The control section runs stage 0, then
+* switches with alterparam and reset.
 
-* input common mode at count K + 0.5, about 25 mV a count at 1.2 V
-.param vcm = {vdd*(1-(kcode+0.5)*0.0208)}
-.option gear reltol=1e-4
+.include ../cells/algaro_column.spice
+.include ../cells/algaro_core.spice
+
+.param stage  = 0
+.param vcm    = {vdd*0.7}
+.param period = 40n
+.csparam vddc = {vdd}
+
+vdd_a  vdd    0     {vdd}
+vbench vbench 0     {vdd}
+
+.if (stage == 0)
 
 * ============================================================================
-* Supplies
+* Read path: counts K and K+1
 * ============================================================================
-Vdut   vdd    0     {vdd}
-Vbench vbench 0     {vdd}
+* Rows 0 to K-1 of the main column and rows 0 to K of the replica column are
+* enabled together after both are written with ones, and both bitlines are
+* read in the second cycle, when the word-line level has seen a cycle of its
+* load. The replica has no half device enabled, so it stands for count K+1.
+vss_s  vss    0     0
+vfb_s  vfbsrc 0     {vfb}
+rfb    vfbsrc vfb   10k
+
+vclk   clk_s  0     pulse(0 {vdd} 40n 0.5n 0.5n 19.5n 40n)
+vt10   trim10_s 0   {vdd}
+xbclk  clk    clk_s    vbench 0 sg13g2_buf_4
+xbt10  trim10 trim10_s vbench 0 sg13g2_buf_1
+
+vwr    wr_s   0     pwl(0n 0 30n 0 30.5n {vdd} 70n {vdd} 70.5n 0)
+xbwsel0  wsel0  wr_s vbench 0 sg13g2_buf_1
+xbwsel1  wsel1  wr_s vbench 0 sg13g2_buf_1
+xbwsel2  wsel2  wr_s vbench 0 sg13g2_buf_1
+xbwsel3  wsel3  wr_s vbench 0 sg13g2_buf_1
+xbwsel4  wsel4  wr_s vbench 0 sg13g2_buf_1
+xbwsel5  wsel5  wr_s vbench 0 sg13g2_buf_1
+xbwsel6  wsel6  wr_s vbench 0 sg13g2_buf_1
+xbwsel7  wsel7  wr_s vbench 0 sg13g2_buf_1
+xbwsel8  wsel8  wr_s vbench 0 sg13g2_buf_1
+xbwsel9  wsel9  wr_s vbench 0 sg13g2_buf_1
+xbwsel10 wsel10 wr_s vbench 0 sg13g2_buf_1
+xbwsel11 wsel11 wr_s vbench 0 sg13g2_buf_1
+xbwsel12 wsel12 wr_s vbench 0 sg13g2_buf_1
+xbwsel13 wsel13 wr_s vbench 0 sg13g2_buf_1
+xbwsel14 wsel14 wr_s vbench 0 sg13g2_buf_1
+xbwsel15 wsel15 wr_s vbench 0 sg13g2_buf_1
+xbwbit   wbit   wr_s vbench 0 sg13g2_buf_1
+
+* main row r rises at 85 ns below K, replica row r up to K, others never
+.func trow(r) {r < kcode ? 85n : 1u}
+.func trep(r) {r < kcode + 1 ? 85n : 1u}
+vmask0  mask0_s  0 pwl(0 0 {trow(0)} 0 {trow(0)+0.5n} {vdd})
+vmask1  mask1_s  0 pwl(0 0 {trow(1)} 0 {trow(1)+0.5n} {vdd})
+vmask2  mask2_s  0 pwl(0 0 {trow(2)} 0 {trow(2)+0.5n} {vdd})
+vmask3  mask3_s  0 pwl(0 0 {trow(3)} 0 {trow(3)+0.5n} {vdd})
+vmask4  mask4_s  0 pwl(0 0 {trow(4)} 0 {trow(4)+0.5n} {vdd})
+vmask5  mask5_s  0 pwl(0 0 {trow(5)} 0 {trow(5)+0.5n} {vdd})
+vmask6  mask6_s  0 pwl(0 0 {trow(6)} 0 {trow(6)+0.5n} {vdd})
+vmask7  mask7_s  0 pwl(0 0 {trow(7)} 0 {trow(7)+0.5n} {vdd})
+vmask8  mask8_s  0 pwl(0 0 {trow(8)} 0 {trow(8)+0.5n} {vdd})
+vmask9  mask9_s  0 pwl(0 0 {trow(9)} 0 {trow(9)+0.5n} {vdd})
+vmask10 mask10_s 0 pwl(0 0 {trow(10)} 0 {trow(10)+0.5n} {vdd})
+vmask11 mask11_s 0 pwl(0 0 {trow(11)} 0 {trow(11)+0.5n} {vdd})
+vmask12 mask12_s 0 pwl(0 0 {trow(12)} 0 {trow(12)+0.5n} {vdd})
+vmask13 mask13_s 0 pwl(0 0 {trow(13)} 0 {trow(13)+0.5n} {vdd})
+vmask14 mask14_s 0 pwl(0 0 {trow(14)} 0 {trow(14)+0.5n} {vdd})
+vmask15 mask15_s 0 pwl(0 0 {trow(15)} 0 {trow(15)+0.5n} {vdd})
+vrep0   rep0_s   0 pwl(0 0 {trep(0)} 0 {trep(0)+0.5n} {vdd})
+vrep1   rep1_s   0 pwl(0 0 {trep(1)} 0 {trep(1)+0.5n} {vdd})
+vrep2   rep2_s   0 pwl(0 0 {trep(2)} 0 {trep(2)+0.5n} {vdd})
+vrep3   rep3_s   0 pwl(0 0 {trep(3)} 0 {trep(3)+0.5n} {vdd})
+vrep4   rep4_s   0 pwl(0 0 {trep(4)} 0 {trep(4)+0.5n} {vdd})
+vrep5   rep5_s   0 pwl(0 0 {trep(5)} 0 {trep(5)+0.5n} {vdd})
+vrep6   rep6_s   0 pwl(0 0 {trep(6)} 0 {trep(6)+0.5n} {vdd})
+vrep7   rep7_s   0 pwl(0 0 {trep(7)} 0 {trep(7)+0.5n} {vdd})
+vrep8   rep8_s   0 pwl(0 0 {trep(8)} 0 {trep(8)+0.5n} {vdd})
+vrep9   rep9_s   0 pwl(0 0 {trep(9)} 0 {trep(9)+0.5n} {vdd})
+vrep10  rep10_s  0 pwl(0 0 {trep(10)} 0 {trep(10)+0.5n} {vdd})
+vrep11  rep11_s  0 pwl(0 0 {trep(11)} 0 {trep(11)+0.5n} {vdd})
+vrep12  rep12_s  0 pwl(0 0 {trep(12)} 0 {trep(12)+0.5n} {vdd})
+vrep13  rep13_s  0 pwl(0 0 {trep(13)} 0 {trep(13)+0.5n} {vdd})
+vrep14  rep14_s  0 pwl(0 0 {trep(14)} 0 {trep(14)+0.5n} {vdd})
+vrep15  rep15_s  0 pwl(0 0 {trep(15)} 0 {trep(15)+0.5n} {vdd})
+xbmask0  mask0  mask0_s  vbench 0 sg13g2_buf_1
+xbmask1  mask1  mask1_s  vbench 0 sg13g2_buf_1
+xbmask2  mask2  mask2_s  vbench 0 sg13g2_buf_1
+xbmask3  mask3  mask3_s  vbench 0 sg13g2_buf_1
+xbmask4  mask4  mask4_s  vbench 0 sg13g2_buf_1
+xbmask5  mask5  mask5_s  vbench 0 sg13g2_buf_1
+xbmask6  mask6  mask6_s  vbench 0 sg13g2_buf_1
+xbmask7  mask7  mask7_s  vbench 0 sg13g2_buf_1
+xbmask8  mask8  mask8_s  vbench 0 sg13g2_buf_1
+xbmask9  mask9  mask9_s  vbench 0 sg13g2_buf_1
+xbmask10 mask10 mask10_s vbench 0 sg13g2_buf_1
+xbmask11 mask11 mask11_s vbench 0 sg13g2_buf_1
+xbmask12 mask12 mask12_s vbench 0 sg13g2_buf_1
+xbmask13 mask13 mask13_s vbench 0 sg13g2_buf_1
+xbmask14 mask14 mask14_s vbench 0 sg13g2_buf_1
+xbmask15 mask15 mask15_s vbench 0 sg13g2_buf_1
+xbrep0   rep0   rep0_s   vbench 0 sg13g2_buf_1
+xbrep1   rep1   rep1_s   vbench 0 sg13g2_buf_1
+xbrep2   rep2   rep2_s   vbench 0 sg13g2_buf_1
+xbrep3   rep3   rep3_s   vbench 0 sg13g2_buf_1
+xbrep4   rep4   rep4_s   vbench 0 sg13g2_buf_1
+xbrep5   rep5   rep5_s   vbench 0 sg13g2_buf_1
+xbrep6   rep6   rep6_s   vbench 0 sg13g2_buf_1
+xbrep7   rep7   rep7_s   vbench 0 sg13g2_buf_1
+xbrep8   rep8   rep8_s   vbench 0 sg13g2_buf_1
+xbrep9   rep9   rep9_s   vbench 0 sg13g2_buf_1
+xbrep10  rep10  rep10_s  vbench 0 sg13g2_buf_1
+xbrep11  rep11  rep11_s  vbench 0 sg13g2_buf_1
+xbrep12  rep12  rep12_s  vbench 0 sg13g2_buf_1
+xbrep13  rep13  rep13_s  vbench 0 sg13g2_buf_1
+xbrep14  rep14  rep14_s  vbench 0 sg13g2_buf_1
+xbrep15  rep15  rep15_s  vbench 0 sg13g2_buf_1
+
+xcore clk vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss wsel0 wsel1
++ wsel2 wsel3 wsel4 wsel5 wsel6 wsel7 wsel8 wsel9 wsel10 wsel11 wsel12 wsel13 wsel14
++ wsel15 wbit mask0 mask1 mask2 mask3 mask4 mask5 mask6 mask7 mask8 mask9 mask10 mask11
++ mask12 mask13 mask14 mask15 rep0 rep1 rep2 rep3 rep4 rep5 rep6 rep7 rep8 rep9 rep10
++ rep11 rep12 rep13 rep14 rep15 vss vss vss vss vss vss vss vss vss vss vss vss trim10
++ dec vfb vdd vss algaro_core
+xbdec  dec_o  dec   vbench 0 sg13g2_buf_1
+
+.save v(xcore.strobe) v(xcore.rbl_m) v(xcore.rbl_r)
+
+.else
 
 * ============================================================================
 * Inputs
 * ============================================================================
-* Each bitline is 150 fF. The 20 kOhm source lets a kick stay on the input
-* through the decision and recovers it during reset.
+* Each bitline is 150 fF behind 20 kOhm, so a kick stays on the input through
+* the decision and is recovered during reset, as on the floating bitlines.
 Vcm    cm     0     {vcm}
 Vm     srcm   cm    dc 0
 Vr     srcr   cm    dc 0
@@ -32,31 +153,45 @@ Cbr    inr    0     150f
 * ============================================================================
 * Strobe and trim lines
 * ============================================================================
-Vst    st_src 0     pulse(0 {vdd} 2n 0.5n 0.5n 19.5n 40n)
+Vst    st_src 0     pulse(0 {vdd} 2n 0.5n 0.5n 19.5n {period})
 Xbst   strobe st_src vbench 0 sg13g2_buf_4
 
-Vt0    ts0    0     dc 0
-Vt1    ts1    0     dc 0
-Vt2    ts2    0     dc 0
-Vt3    ts3    0     dc 0
-Vt4    ts4    0     dc 0
-Vt5    ts5    0     dc 0
-Vt6    ts6    0     dc 0
-Vt7    ts7    0     dc 0
-Vt8    ts8    0     dc 0
-Vt9    ts9    0     dc 0
-Vt10   ts10   0     dc {vdd}
-Xbt0   t0     ts0   vbench 0 sg13g2_buf_1
-Xbt1   t1     ts1   vbench 0 sg13g2_buf_1
-Xbt2   t2     ts2   vbench 0 sg13g2_buf_1
-Xbt3   t3     ts3   vbench 0 sg13g2_buf_1
-Xbt4   t4     ts4   vbench 0 sg13g2_buf_1
-Xbt5   t5     ts5   vbench 0 sg13g2_buf_1
-Xbt6   t6     ts6   vbench 0 sg13g2_buf_1
-Xbt7   t7     ts7   vbench 0 sg13g2_buf_1
-Xbt8   t8     ts8   vbench 0 sg13g2_buf_1
-Xbt9   t9     ts9   vbench 0 sg13g2_buf_1
-Xbt10  t10    ts10  vbench 0 sg13g2_buf_1
+* Each trim line steps through 10 kOhm and 20 fF, a 0.2 ns edge like a
+* buffered line's. With ideal steps on all eleven lines the run stopped on
+* 'timestep too small' at ss_cold.
+Vt0   ts0    0     dc 0
+Vt1   ts1    0     dc 0
+Vt2   ts2    0     dc 0
+Vt3   ts3    0     dc 0
+Vt4   ts4    0     dc 0
+Vt5   ts5    0     dc 0
+Vt6   ts6    0     dc 0
+Vt7   ts7    0     dc 0
+Vt8   ts8    0     dc 0
+Vt9   ts9    0     dc 0
+Vt10  ts10   0     dc {vdd}
+Rt0   ts0    t0    10k
+Rt1   ts1    t1    10k
+Rt2   ts2    t2    10k
+Rt3   ts3    t3    10k
+Rt4   ts4    t4    10k
+Rt5   ts5    t5    10k
+Rt6   ts6    t6    10k
+Rt7   ts7    t7    10k
+Rt8   ts8    t8    10k
+Rt9   ts9    t9    10k
+Rt10  ts10   t10   10k
+Ct0   t0     0     20f
+Ct1   t1     0     20f
+Ct2   t2     0     20f
+Ct3   t3     0     20f
+Ct4   t4     0     20f
+Ct5   t5     0     20f
+Ct6   t6     0     20f
+Ct7   t7     0     20f
+Ct8   t8     0     20f
+Ct9   t9     0     20f
+Ct10  t10    0     20f
 
 * ============================================================================
 * Comparator, trim and latch
@@ -67,30 +202,76 @@ Xlatch outm outr dec decb vdd 0 sr_latch
 Xload  decbuf dec vbench 0 sg13g2_buf_1
 
 .ic v(dec)=0 v(decb)={vdd}
-.save v(dec) v(strobe) v(outm) v(outr) i(vdut)
+.save v(dec) i(vdd_a)
+
+.endif
 
 .control
 set noaskquit
 
-* Loop vectors live in the const plot; each transient's plot is dropped.
-tran 20p 6n
-let vtop = v(strobe)[length(v(strobe))-1]
-set vddset = "$&vtop"
+* ============================================================================
+* Stage 0: count step and input level
+* ============================================================================
+* Trapezoidal integration and 1 TOhm from every node to ground, as in the
+* step bench: with gear the core stopped on 'timestep too small' at fs_cold.
+option method=trap rshunt=1e12
+tran 1n 160n
+let vread = vddc/10
+meas tran vlow find v(xcore.rbl_m) when v(xcore.strobe)=$&vread rise=1 td=140n
+meas tran vhigh find v(xcore.rbl_r) when v(xcore.strobe)=$&vread rise=1 td=140n
+let countmv = 1000*(vlow - vhigh)
+let level = (vlow + vhigh)/2
+let vddv = vddc
+set countset = "$&countmv"
+set levelset = "$&level"
+set vddset = "$&vddv"
 setplot const
 destroy all
+let countmv = $countset
+let level = $levelset
 let vddv = $vddset
+echo "count_step_mv = $&countmv"
+echo "input_level_v = $&level"
+if countmv < 1
+  echo "count step not found, no further figures"
+  quit 1
+end
 
 * ============================================================================
-* Flip points
+* Stage 1: periodic decisions
 * ============================================================================
-* Adjacent pairs: the LSB at mid-scale and inside the fine segment, and each
-* segment boundary, where the overlap gives a step back. Then both ends.
-compose codes values 1023 1024 1025 1026 1040 1041 1055 1056 1057 1279 1280 0 1 2046 2047
+* One transient for the whole run, paused every three decisions: each input
+* level is held for three cycles and only the third decision is read, so the
+* trim's floating plates and divider nodes are in their periodic state.
+alterparam stage = 1
+alterparam vcm = $&level
+reset
+* Without the 1 TOhm shunts the run stopped on 'timestep too small' after
+* code changes at tt, where off plates are pulled below ground.
+option method=gear rshunt=1e12
+
+* codes, and the code whose flip point predicts each: at mid-scale, across
+* the fine-to-mid boundary (1055, 1056), the mid-to-coarse one (1279, 1280)
+* and coarse bit 10 (1023, 1024), then the ends
+compose codes values 1024 1025 1023 1055 1056 1279 1280 0    2047
+compose refs  values 1024 1024 1024 1024 1055 1024 1279 1024 1024
+
+* resolution in mV: fine where an adjacent step is taken, coarser for the
+* coverage of bit 8 and the ends of the range
+compose resolution values 0.04 0.04 0.1 0.04 0.04 0.1 0.1 0.5 0.5
 let ncode = length(codes)
-let flips = vector(ncode)
+let flips = vector(ncode)*0
+let levels = vector(ncode)*0
+let period = 40n
+let tstop = 25n
+let cycles = 0
 let k = 0
-repeat $&ncode
+let first = 1
+
+while k < ncode
   let code = codes[k]
+
+  * trim lines
   let rest = code
   let bit = rest - 2*floor(rest/2)
   let vb = bit*vddv
@@ -135,73 +316,103 @@ repeat $&ncode
   let bit = rest - 2*floor(rest/2)
   let vb = bit*vddv
   alter vt10 dc = $&vb
-  let rest = floor(rest/2)
 
-  let lo = -0.25
-  let hi = 0.25
-  repeat 15
-    let mid = (lo + hi)/2
-    let half = mid/2
-    alter vm dc = $&half
-    let half = -mid/2
-    alter vr dc = $&half
-    tran 20p 6n
-    let dlast = v(dec)[length(v(dec))-1]
-    set decset = "$&dlast"
-    setplot const
-    destroy all
-    let d = $decset
-    if d > vddv/2
-      let lo = mid
+  * predicted flip point and half window, in mV
+  let resmv = resolution[k]
+  let pred = 0
+  let half = 8
+  if k > 0
+    let j = 0
+    while codes[j] <> refs[k]
+      let j = j + 1
+    end
+    let slope = 0.5
+    if k > 1
+      let slope = flips[1] - flips[0]
+    end
+    if abs(code - refs[k]) > 300
+      let slope = (flips[6] - flips[0])/256
+    end
+    let pred = flips[j] + (code - refs[k])*slope
+    let half = 1 + 0.25*abs(pred - flips[j])
+  end
+  let lo = pred - half
+  let hi = pred + half
+  let phase = 0
+  let nlevel = 0
+
+  * phase 0 tests lo, phase 1 tests hi, each widening outwards until the
+  * decision is the expected one, phase 2 bisects
+  while phase < 3
+    if phase = 0
+      let x = lo
+    end
+    if phase = 1
+      let x = hi
+    end
+    if phase = 2
+      let x = (lo + hi)/2
+    end
+    let vhalf = x/2000
+    alter vm dc = $&vhalf
+    let vhalf = -x/2000
+    alter vr dc = $&vhalf
+    let tstart = tstop
+    let tstop = tstop + 3*period
+    stop when time = $&tstop
+    if first = 1
+      let first = 0
+      tran 0.5n 100u
     else
-      let hi = mid
+      resume
+    end
+    let cycles = cycles + 3
+    let nlevel = nlevel + 1
+    * dec is low when inm is above inr by more than the flip point
+    let above = v(dec)[length(v(dec))-1] lt vddv/2
+    if phase = 2
+      if above
+        let hi = x
+      else
+        let lo = x
+      end
+      if hi - lo < resmv
+        let phase = 3
+      end
+    end
+    if phase = 1
+      if above
+        let phase = 2
+      else
+        let lo = hi
+        let hi = hi + 2*half
+        let half = 2*half
+      end
+    end
+    if phase = 0
+      if above
+        let hi = lo
+        let lo = lo - 2*half
+        let half = 2*half
+      else
+        let phase = 1
+      end
+    end
+    if nlevel > 40
+      echo "code $&code: no flip point within 40 levels"
+      quit 1
     end
   end
-  let flips[k] = 1000*(lo + hi)/2
+  let flips[k] = (lo + hi)/2
+  let levels[k] = nlevel
   let fk = flips[k]
-  echo "code $&code flip_mv $&fk"
+  echo "code $&code flip_mv $&fk levels $&nlevel"
   let k = k + 1
 end
 
 * ============================================================================
-* Figures
+* Energy at mid-scale, 1 mV below the flip point
 * ============================================================================
-let steps = flips[1,ncode-1] - flips[0,ncode-2]
-let adjacent = codes[1,ncode-1] - codes[0,ncode-2]
-let stepmax = -1e3
-let stepmin = 1e3
-let k = 0
-let nstep = ncode - 1
-repeat $&nstep
-  if adjacent[k] = 1
-    if steps[k] > stepmax
-      let stepmax = steps[k]
-    end
-    if steps[k] < stepmin
-      let stepmin = steps[k]
-    end
-  end
-  let k = k + 1
-end
-let offset = flips[1]
-let rangeneg = flips[11] - flips[1]
-let rangepos = flips[14] - flips[1]
-echo "offset_mv = $&offset"
-echo "trim_step_mv = $&stepmax"
-echo "trim_backstep_mv = $&stepmin"
-echo "trim_range_neg_mv = $&rangeneg"
-echo "trim_range_pos_mv = $&rangepos"
-let range = rangepos
-if -rangeneg < range
-  let range = -rangeneg
-end
-echo "trim_range_mv = $&range"
-
-* ============================================================================
-* Resolution and energy at code 1024
-* ============================================================================
-* 0.5 mV past the flip point each way; dec rises for the first, outm falls for
-* the second.
 alter vt0 dc = 0
 alter vt1 dc = 0
 alter vt2 dc = 0
@@ -213,44 +424,96 @@ alter vt7 dc = 0
 alter vt8 dc = 0
 alter vt9 dc = 0
 alter vt10 dc = $&vddv
-
-let vd = offset/1000 - 0.5e-3
-let half = vd/2
-alter vm dc = $&half
-let half = -vd/2
-alter vr dc = $&half
-tran 10p 6n
-meas tran tone when v(dec) = $&vddv/2 rise = 1
-meas tran tst when v(strobe) = $&vddv/2 rise = 1
-let tres1 = (tone - tst)*1e9
-set resset1 = "$&tres1"
-setplot const
-destroy all
-
-let vd = offset/1000 + 0.5e-3
-let half = vd/2
-alter vm dc = $&half
-let half = -vd/2
-alter vr dc = $&half
-tran 10p 82n
-meas tran ttwo when v(outm) = $&vddv/2 fall = 1
-meas tran tst when v(strobe) = $&vddv/2 rise = 1
-let tres2 = (ttwo - tst)*1e9
-meas tran qcycle integ i(vdut) from = 41n to = 81n
-let ecycle = -qcycle*vddv*1e12
-set resset2 = "$&tres2"
-set energyset = "$&ecycle"
-setplot const
-destroy all
-let tres1 = $resset1
-let tres2 = $resset2
-let energy = $energyset
-let tres = tres1
-if tres2 > tres
-  let tres = tres2
-end
-echo "resolve_ns = $&tres"
+let x = flips[0] - 1
+let vhalf = x/2000
+alter vm dc = $&vhalf
+let vhalf = -x/2000
+alter vr dc = $&vhalf
+let tfrom = tstop + 2*period
+let tstop = tstop + 4*period
+stop when time = $&tstop
+resume
+meas tran qdecide integ i(vdd_a) from=$&tfrom to=$&tstop
+let energy = -qdecide*vddv*1e12/2
 echo "energy_pj = $&energy"
+
+* ============================================================================
+* Figures
+* ============================================================================
+let offset = flips[0]
+let lsb = flips[1] - flips[0]
+echo "offset_mv = $&offset"
+
+* adjacent pairs: 1024/1025, 1023/1024, 1055/1056, 1279/1280
+compose lower values 0 2 3 5
+compose upper values 1 0 4 6
+let stepmax = -1e3
+let stepmin = 1e3
+let k = 0
+while k < length(lower)
+  let i = lower[k]
+  let j = upper[k]
+  let step = flips[j] - flips[i]
+  if step > stepmax
+    let stepmax = step
+  end
+  if step < stepmin
+    let stepmin = step
+  end
+  let k = k + 1
+end
+echo "trim_step_mv = $&stepmax"
+echo "trim_backstep_mv = $&stepmin"
+
+* coverage: (span of the lower group + one fine step) / step of the bit above
+* boundary     base  all-ones below  bit set
+* 5 (fine)     1024  1055            1056
+* 8 (mid)      1024  1279            1280
+* 10 (coarse)  0     1023            1024
+* The coarse bits are binary on the node itself, so bit 10 is covered by
+* (3 + c)/4 of its step for a coverage c of bit 8, less than bit 9's
+* (1 + c)/2. It is printed apart.
+compose cbase values 0 0 7
+compose cones values 3 5 2
+compose cbit  values 4 6 0
+let covmin = 1e3
+let covcoarse = 1e3
+let k = 0
+while k < length(cbase)
+  let b = cbase[k]
+  let o = cones[k]
+  let s = cbit[k]
+  let cover = (flips[o] - flips[b] + lsb)/(flips[s] - flips[b])
+  echo "boundary $&k coverage $&cover"
+  if k < 2
+    if cover < covmin
+      let covmin = cover
+    end
+  else
+    if cover < covcoarse
+      let covcoarse = cover
+    end
+  end
+  let k = k + 1
+end
+echo "trim_coverage_min = $&covmin"
+echo "trim_coverage_coarse_min = $&covcoarse"
+
+let rangeneg = flips[0] - flips[7]
+let rangepos = flips[8] - flips[0]
+let range = rangepos
+if rangeneg < range
+  let range = rangeneg
+end
+echo "trim_range_neg_mv = $&rangeneg"
+echo "trim_range_pos_mv = $&rangepos"
+echo "trim_range_mv = $&range"
+let stepcounts = stepmax/countmv
+let rangecounts = range/countmv
+echo "trim_step_counts = $&stepcounts"
+echo "trim_range_counts = $&rangecounts"
+echo "decisions = $&cycles"
+quit 0
 .endc
 
 .end

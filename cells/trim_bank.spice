@@ -3,9 +3,11 @@
 * ----------------------------------------------------------------------------
 * Every bit switches the same capacitance onto dm (line high) or onto dr (line
 * low), so the total load stays constant and code 1024 balances the nodes.
-* Each lower segment covers about 1.15 steps of the one above it. The extra
-* 1.6 fF on the dm side mid node cancels the imbalance that this overlap
-* leaves at code 1024.
+* An off plate floats and, once the comparator has run a few cycles, sits at
+* its periodic level, where it adds only its switch's junction. The segment
+* weights are set for that state, with about 1.3 coarse steps covered by the
+* mid and fine segments together. The mid node's only shunt is on the dm side
+* and cancels the imbalance that this overlap leaves at code 1024.
 
 .subckt trim_bank dm dr t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 vdd vss
 
@@ -57,8 +59,8 @@ Xsr10  cr10 b10  vss vss sg13_lv_nmos w=1.2u l=0.13u ad=0.41p as=0.41p pd=3.08u 
 * ============================================================================
 * Mid segment, behind the first series capacitor (t5 to t7)
 * ============================================================================
-XCs1m  dm  f1m   cap_cmim w=3.26u  l=3.26u
-XCf1m  f1m vss   cap_cmim w=3.74u  l=3.74u
+XCs1m  dm  f1m   cap_cmim w=2.7u   l=2.7u
+XCf1m  f1m vss   cap_cmim w=1.14u  l=1.14u
 XCmm5  f1m mm5   cap_cmim w=1.14u  l=1.14u
 XCmm6  f1m mm6   cap_cmim w=1.635u l=1.635u
 XCmm7  f1m mm7   cap_cmim w=2.33u  l=2.33u
@@ -66,8 +68,7 @@ Xsm5   mm5  t5   vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.1p  as=0.1p  pd=1.28u 
 Xsm6   mm6  t6   vss vss sg13_lv_nmos w=0.6u l=0.13u ad=0.2p  as=0.2p  pd=1.88u ps=1.88u
 Xsm7   mm7  t7   vss vss sg13_lv_nmos w=1.2u l=0.13u ad=0.41p as=0.41p pd=3.08u ps=3.08u
 
-XCs1r  dr  f1r   cap_cmim w=3.26u  l=3.26u
-XCf1r  f1r vss   cap_cmim w=3.6u   l=3.6u
+XCs1r  dr  f1r   cap_cmim w=2.7u   l=2.7u
 XCmr5  f1r mr5   cap_cmim w=1.14u  l=1.14u
 XCmr6  f1r mr6   cap_cmim w=1.635u l=1.635u
 XCmr7  f1r mr7   cap_cmim w=2.33u  l=2.33u
@@ -78,8 +79,11 @@ Xsr7   mr7  b7   vss vss sg13_lv_nmos w=1.2u l=0.13u ad=0.41p as=0.41p pd=3.08u 
 * ============================================================================
 * Fine segment, behind the second series capacitor (t0 to t4)
 * ============================================================================
-XCs2m  f1m f2m   cap_cmim w=2.53u  l=2.53u
-XCf2m  f2m vss   cap_cmim w=2.44u  l=2.44u
+* The fine capacitors are large against the divider node, so a bit's weight
+* depends on how many others are on. The shunt holds the step at the ends of
+* the segment (fine code 0 to 1 and 30 to 31) to about twice its mean.
+XCs2m  f1m f2m   cap_cmim w=2.8u   l=2.8u
+XCf2m  f2m vss   cap_cmim w=3.5u   l=3.5u
 XCfm0  f2m fm0   cap_cmim w=1.14u  l=1.14u
 XCfm1  f2m fm1   cap_cmim w=1.635u l=1.635u
 XCfm2  f2m fm2   cap_cmim w=2.33u  l=2.33u
@@ -91,8 +95,8 @@ Xsm2   fm2  t2   vss vss sg13_lv_nmos w=1.2u l=0.13u ad=0.41p as=0.41p pd=3.08u 
 Xsm3   fm3  t3   vss vss sg13_lv_nmos w=2.4u l=0.13u ad=0.82p as=0.82p pd=5.48u ps=5.48u
 Xsm4   fm4  t4   vss vss sg13_lv_nmos w=4.8u l=0.13u ad=1.63p as=1.63p pd=10.3u ps=10.3u
 
-XCs2r  f1r f2r   cap_cmim w=2.53u  l=2.53u
-XCf2r  f2r vss   cap_cmim w=2.44u  l=2.44u
+XCs2r  f1r f2r   cap_cmim w=2.8u   l=2.8u
+XCf2r  f2r vss   cap_cmim w=3.5u   l=3.5u
 XCfr0  f2r fr0   cap_cmim w=1.14u  l=1.14u
 XCfr1  f2r fr1   cap_cmim w=1.635u l=1.635u
 XCfr2  f2r fr2   cap_cmim w=2.33u  l=2.33u
