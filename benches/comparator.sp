@@ -246,9 +246,11 @@ end
 alterparam stage = 1
 alterparam vcm = $&level
 reset
-* Without the 1 TOhm shunts the run stopped on 'timestep too small' after
-* code changes at tt, where off plates are pulled below ground.
-option method=gear rshunt=1e12
+* Trapezoidal integration and 1 TOhm shunts. The run stopped on 'timestep
+* too small' after code changes at tt without the shunts, and with gear in a
+* decision close to the flip point; trapezoidal gave the same flip points
+* within 0.03 mV where both ran.
+option method=trap rshunt=1e12
 
 * codes, and the code whose flip point predicts each: at mid-scale, across
 * the fine-to-mid boundary (1055, 1056), the mid-to-coarse one (1279, 1280)
@@ -265,6 +267,7 @@ let levels = vector(ncode)*0
 let period = 40n
 let tstop = 25n
 let cycles = 0
+let restarts = 0
 let k = 0
 let first = 1
 
@@ -365,6 +368,18 @@ while k < ncode
       tran 0.5n 100u
     else
       resume
+    end
+
+    * Should the transient stop on 'timestep too small', it is started again
+    * at this level, with six cycles to reach the periodic state.
+    let tnow = time[length(time)-1]
+    if tnow < tstop - period
+      echo "transient stopped at $&tnow, started again"
+      let restarts = restarts + 1
+      delete all
+      let tstop = 25n + 6*period
+      stop when time = $&tstop
+      tran 0.5n 100u
     end
     let cycles = cycles + 3
     let nlevel = nlevel + 1
@@ -513,6 +528,7 @@ let rangecounts = range/countmv
 echo "trim_step_counts = $&stepcounts"
 echo "trim_range_counts = $&rangecounts"
 echo "decisions = $&cycles"
+echo "restarts = $&restarts"
 quit 0
 .endc
 

@@ -243,9 +243,11 @@ end
 alterparam stage = 1
 alterparam vcm = $&level
 reset
-* Without the 1 TOhm shunts the run stopped on 'timestep too small' after
-* code changes at tt, where off plates are pulled below ground.
-option method=gear rshunt=1e12
+* Trapezoidal integration and 1 TOhm shunts. The run stopped on 'timestep
+* too small' after code changes at tt without the shunts, and with gear in a
+* decision close to the flip point; trapezoidal gave the same flip points
+* within 0.03 mV where both ran.
+option method=trap rshunt=1e12
 
 * codes and the code whose flip point predicts each
 compose codes values 1024 1025 1026 1027 1028 1029 1030 1031 1032 1033 1034 1035 1036 1037 1038 1039 1040 1041 1042 1043 1044 1045 1046 1047 1048 1049 1050 1051 1052 1053 1054 1055 1056 1088 1120 1152 1184 1216 1248 0 256 512 768 1280 1536 1792 2047
@@ -257,6 +259,7 @@ let levels = vector(ncode)*0
 let period = 40n
 let tstop = 25n
 let cycles = 0
+let restarts = 0
 let k = 0
 let first = 1
 
@@ -358,6 +361,18 @@ while k < ncode
     else
       resume
     end
+
+    * Should the transient stop on 'timestep too small', it is started again
+    * at this level, with six cycles to reach the periodic state.
+    let tnow = time[length(time)-1]
+    if tnow < tstop - period
+      echo "transient stopped at $&tnow, started again"
+      let restarts = restarts + 1
+      delete all
+      let tstop = 25n + 6*period
+      stop when time = $&tstop
+      tran 0.5n 100u
+    end
     let cycles = cycles + 3
     let nlevel = nlevel + 1
     * dec is low when inm is above inr by more than the flip point
@@ -402,6 +417,7 @@ while k < ncode
   let k = k + 1
 end
 
+echo "restarts = $&restarts"
 quit 0
 .endc
 
