@@ -3,10 +3,10 @@ Algaro comparator bench: periodic flip points, trim step, range and coverage
 * comparator.sp  Comparator, trim and latch deciding every 40 ns
 * ----------------------------------------------------------------------------
 * The deck holds two circuits, chosen by the parameter stage. Stage 0 is the
-* read path as the step bench builds it (core, all-ones main column): it
-* gives the main bitline at the strobe for counts K and K+1. Stage 1 is the
-* comparator, trim and latch alone on bitline loads at the common mode and
-* count step that stage 0 measured. The control section runs stage 0, then
+* read path as the step bench builds it (core, columns written with ones): it
+* gives the bitlines at the strobe for counts K and K+1. Stage 1 is the
+* comparator, trim and latch alone on bitline loads at the level and count
+* step that stage 0 measured. The control section runs stage 0, then
 * switches with alterparam and reset.
 
 .include ../cells/algaro_column.spice
