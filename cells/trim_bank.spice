@@ -3,10 +3,10 @@
 * ----------------------------------------------------------------------------
 * Every bit switches the same capacitance onto dm (line high) or onto dr (line
 * low), so the total load stays constant and code 1024 balances the nodes.
-* An off plate floats and, once the comparator has run a few cycles, sits at
-* its periodic level, where it adds only its switch's junction. The segment
-* weights are set for that state, with about 1.3 coarse steps covered by the
-* mid and fine segments together. The mid node's only shunt is on the dm side
+* An off plate floats at a level set by the preceding decisions, where it
+* adds only its switch's junction. The segment weights are set for decisions
+* every 40 ns, with about 1.25 coarse steps covered by the mid and fine
+* segments together. The mid node's only shunt is on the dm side
 * and cancels the imbalance that this overlap leaves at code 1024.
 
 .subckt trim_bank dm dr t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 vdd vss
