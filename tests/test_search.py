@@ -125,6 +125,43 @@ def test_gapped_segments_show_the_gap(bench, tmp_path):
     assert abs(result["error_uv"]) >= 0.4 * gap
 
 
+def measured_table(path):
+    codes, flips = [], []
+    for line in path.read_text().splitlines():
+        if line.startswith("#") or not line.strip():
+            continue
+        code, flip_mv = line.split()[:2]
+        codes.append(int(code))
+        flips.append(float(flip_mv))
+    assert codes == list(range(CODES))
+    return 1000 * np.array(flips)
+
+
+def test_measured_table_every_boundary(bench, tmp_path):
+    # the comparator_table bench's code table at tt; every segment boundary
+    # below code 2016, where the table is summed from measured segments
+    table = measured_table(CASES / "trim_table_tt.txt")
+    path = write_ints(tmp_path / "measured.txt", table)
+    steps = np.abs(np.diff(table))
+    targets = [table[c] - 0.5 * steps[c - 1] for c in BOUNDARIES if c < 2016]
+    worst, errors = worst_error(bench, path, table, targets)
+    assert worst <= 1000
+
+
+@pytest.mark.parametrize("k", [4, 8, 12])
+def test_measured_table_with_rows_and_noise(bench, tmp_path, k):
+    table = measured_table(CASES / "trim_table_tt.txt")
+    path = write_ints(tmp_path / "measured.txt", table)
+    draws = np.random.default_rng(200 + k)
+    errors = []
+    for seed in range(15):
+        rows = write_ints(tmp_path / "rows.txt", draws.normal(0, 480, 16))
+        target = draws.uniform(table[512], table[1536])
+        errors.append(run(bench, path, target, k=k, noise_uv=920, seed=seed + 1, rows=rows)["error_uv"])
+    # 0.05 count of the 48 mV step that the table's run measured
+    assert max(abs(e) for e in errors) <= 0.05 * 48000
+
+
 # ----------------------------------------------------------------------------
 # Noise and rows
 # ----------------------------------------------------------------------------
