@@ -1,17 +1,19 @@
 Algaro drivers testbench
 * ----------------------------------------------------------------------------
-* drivers.sp  Phases, timing replica, word-line bias and drivers
+* drivers.sp  Phases, timing replica, word lines and bitlines
 * ----------------------------------------------------------------------------
-* Two 150 fF bitlines with 8 and 9 enabled ports give the step per count.
+* Two bitlines with 8 and 9 enabled read ports give the step per count.
 * Each block has its own supply source so that its charge can be read.
 
-.option method=gear reltol=1e-4
+* 1 TOhm from every node to ground: at ss_cold the operating point failed
+* on 'timestep too small' without it
+.option method=gear reltol=1e-4 rshunt=1e12
 
 * ============================================================================
 * Supplies and inputs
 * ============================================================================
 
-Vbench vbench 0 {vdd}
+Vbench vbench   0 {vdd}
 Vpg    vdd_pg   0 {vdd}
 Vtr    vdd_tr   0 {vdd}
 Vbias  vdd_bias 0 {vdd}
@@ -22,8 +24,10 @@ Vone   vdd_one  0 {vdd}
 Vfbs   vfb_src  0 {vfb}
 Rfb    vfb_src  vfb 10k
 
-* clk rises at 1 ns of every 40 ns cycle
-Vclk clk_src 0 pulse(0 {vdd} 1n 0.5n 0.5n 19.5n 40n)
+* clk rises at 1 ns of every 40 ns cycle. It starts high, so the operating
+* point is found with the bitlines in precharge; started low, the floating
+* lines made it fail at tt.
+Vclk clk_src 0 pulse({vdd} 0 21n 0.5n 0.5n 19.5n 40n)
 XBCK clk clk_src vbench 0 sg13g2_buf_4
 
 * write row 0 in cycles 3 and 4, data 1 then 0
@@ -32,167 +36,235 @@ Vwbit wbit_src 0 pwl(0 0 80n 0 80.5n {vdd} 120n {vdd} 120.5n 0)
 XBWS wsel0 wsel_src vbench 0 sg13g2_buf_1
 XBWB wbit  wbit_src vbench 0 sg13g2_buf_1
 
+* row inputs, all selected
+Vsel vsel_src 0 {vdd}
+XBSL vsel vsel_src vbench 0 sg13g2_buf_1
+
 * ============================================================================
 * Phases, bias, timing
 * ============================================================================
+* The word lines are full-swing and gate only the rows' short switches, so
+* kit AND gates stand in for the row drivers here. The long devices' gates
+* all sit on vrwl.
 
 XPG clk trip pre_b eval strobe wp vdd_pg 0 phase_gen
 XBI vrwl vdd_bias 0 rwl_bias
-* four drivers in parallel, two timing gates each as for a cell row
-XTD0 vdd_tr 0 vdd_tr eval trwl vrwl vdd_tr 0 rwl_driver
-XTD1 vdd_tr 0 vdd_tr eval trwl vrwl vdd_tr 0 rwl_driver
-XTD2 vdd_tr 0 vdd_tr eval trwl vrwl vdd_tr 0 rwl_driver
-XTD3 vdd_tr 0 vdd_tr eval trwl vrwl vdd_tr 0 rwl_driver
-XTR trwl pre_b trip vdd_tr 0 timing_replica
+XTD trwl vdd_tr eval vdd_tr 0 sg13g2_and2_1
+XTR trwl vrwl pre_b trip vdd_tr 0 timing_replica
 
 * ============================================================================
 * Bitlines with 8 and 9 enabled ports
 * ============================================================================
-* Every port holds weight 1. Row enables are static x inputs, sel = 1.
+* Every port holds weight 1. The ninth row of bitline b has its driver on
+* its own supply so that one word line's charge can be read.
 
 XPCA pre_b rbla vdd_pc precharge
 XPCB pre_b rblb vdd_pc precharge
-XCBA rbla 0 cap_cmim w=9.1u l=9.1u
-XCBB rblb 0 cap_cmim w=9.1u l=9.1u
+XCBA rbla 0 cap_cmim w=17.5u l=17.5u
+XCBB rblb 0 cap_cmim w=17.5u l=17.5u
 * 16 cells, about 80 um
-Cw_rbla rbla 0 16f
-Cw_rblb rblb 0 16f
+Cw_rbla rbla 0 18f
+Cw_rblb rblb 0 18f
+Cw_vrwl vrwl 0 36f
 * comparator input device
 XLDA 0 rbla 0 0 sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XLDB 0 rblb 0 0 sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-XDa0 vdd_drv 0 vdd_drv eval rwla0 vrwl vdd_drv 0 rwl_driver
-XPa0 rna0 vdd_drv vdd_drv vdd_drv sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XNa0 rna0 vdd_drv 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XAa0 rbla rwla0 rna0 0 sg13_lv_nmos w=0.5u l=8u ng=2 as=0.170p ad=0.095p ps=2.36u pd=1.26u
-XDa1 vdd_drv 0 vdd_drv eval rwla1 vrwl vdd_drv 0 rwl_driver
-XPa1 rna1 vdd_drv vdd_drv vdd_drv sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XNa1 rna1 vdd_drv 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XAa1 rbla rwla1 rna1 0 sg13_lv_nmos w=0.5u l=8u ng=2 as=0.170p ad=0.095p ps=2.36u pd=1.26u
-XDa2 vdd_drv 0 vdd_drv eval rwla2 vrwl vdd_drv 0 rwl_driver
-XPa2 rna2 vdd_drv vdd_drv vdd_drv sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XNa2 rna2 vdd_drv 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XAa2 rbla rwla2 rna2 0 sg13_lv_nmos w=0.5u l=8u ng=2 as=0.170p ad=0.095p ps=2.36u pd=1.26u
-XDa3 vdd_drv 0 vdd_drv eval rwla3 vrwl vdd_drv 0 rwl_driver
-XPa3 rna3 vdd_drv vdd_drv vdd_drv sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XNa3 rna3 vdd_drv 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XAa3 rbla rwla3 rna3 0 sg13_lv_nmos w=0.5u l=8u ng=2 as=0.170p ad=0.095p ps=2.36u pd=1.26u
-XDa4 vdd_drv 0 vdd_drv eval rwla4 vrwl vdd_drv 0 rwl_driver
-XPa4 rna4 vdd_drv vdd_drv vdd_drv sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XNa4 rna4 vdd_drv 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XAa4 rbla rwla4 rna4 0 sg13_lv_nmos w=0.5u l=8u ng=2 as=0.170p ad=0.095p ps=2.36u pd=1.26u
-XDa5 vdd_drv 0 vdd_drv eval rwla5 vrwl vdd_drv 0 rwl_driver
-XPa5 rna5 vdd_drv vdd_drv vdd_drv sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XNa5 rna5 vdd_drv 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XAa5 rbla rwla5 rna5 0 sg13_lv_nmos w=0.5u l=8u ng=2 as=0.170p ad=0.095p ps=2.36u pd=1.26u
-XDa6 vdd_drv 0 vdd_drv eval rwla6 vrwl vdd_drv 0 rwl_driver
-XPa6 rna6 vdd_drv vdd_drv vdd_drv sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XNa6 rna6 vdd_drv 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XAa6 rbla rwla6 rna6 0 sg13_lv_nmos w=0.5u l=8u ng=2 as=0.170p ad=0.095p ps=2.36u pd=1.26u
-XDa7 vdd_drv 0 vdd_drv eval rwla7 vrwl vdd_drv 0 rwl_driver
-XPa7 rna7 vdd_drv vdd_drv vdd_drv sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XNa7 rna7 vdd_drv 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XAa7 rbla rwla7 rna7 0 sg13_lv_nmos w=0.5u l=8u ng=2 as=0.170p ad=0.095p ps=2.36u pd=1.26u
-XDa8 0 0 vdd_drv eval rwla8 vrwl vdd_drv 0 rwl_driver
-XPa8 rna8 vdd_drv vdd_drv vdd_drv sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XNa8 rna8 vdd_drv 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XAa8 rbla rwla8 rna8 0 sg13_lv_nmos w=0.5u l=8u ng=2 as=0.170p ad=0.095p ps=2.36u pd=1.26u
-XDa9 0 0 vdd_drv eval rwla9 vrwl vdd_drv 0 rwl_driver
-XPa9 rna9 vdd_drv vdd_drv vdd_drv sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XNa9 rna9 vdd_drv 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XAa9 rbla rwla9 rna9 0 sg13_lv_nmos w=0.5u l=8u ng=2 as=0.170p ad=0.095p ps=2.36u pd=1.26u
-XDa10 0 0 vdd_drv eval rwla10 vrwl vdd_drv 0 rwl_driver
-XPa10 rna10 vdd_drv vdd_drv vdd_drv sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XNa10 rna10 vdd_drv 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XAa10 rbla rwla10 rna10 0 sg13_lv_nmos w=0.5u l=8u ng=2 as=0.170p ad=0.095p ps=2.36u pd=1.26u
-XDa11 0 0 vdd_drv eval rwla11 vrwl vdd_drv 0 rwl_driver
-XPa11 rna11 vdd_drv vdd_drv vdd_drv sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XNa11 rna11 vdd_drv 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XAa11 rbla rwla11 rna11 0 sg13_lv_nmos w=0.5u l=8u ng=2 as=0.170p ad=0.095p ps=2.36u pd=1.26u
-XDa12 0 0 vdd_drv eval rwla12 vrwl vdd_drv 0 rwl_driver
-XPa12 rna12 vdd_drv vdd_drv vdd_drv sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XNa12 rna12 vdd_drv 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XAa12 rbla rwla12 rna12 0 sg13_lv_nmos w=0.5u l=8u ng=2 as=0.170p ad=0.095p ps=2.36u pd=1.26u
-XDa13 0 0 vdd_drv eval rwla13 vrwl vdd_drv 0 rwl_driver
-XPa13 rna13 vdd_drv vdd_drv vdd_drv sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XNa13 rna13 vdd_drv 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XAa13 rbla rwla13 rna13 0 sg13_lv_nmos w=0.5u l=8u ng=2 as=0.170p ad=0.095p ps=2.36u pd=1.26u
-XDa14 0 0 vdd_drv eval rwla14 vrwl vdd_drv 0 rwl_driver
-XPa14 rna14 vdd_drv vdd_drv vdd_drv sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XNa14 rna14 vdd_drv 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XAa14 rbla rwla14 rna14 0 sg13_lv_nmos w=0.5u l=8u ng=2 as=0.170p ad=0.095p ps=2.36u pd=1.26u
-XDa15 0 0 vdd_drv eval rwla15 vrwl vdd_drv 0 rwl_driver
-XPa15 rna15 vdd_drv vdd_drv vdd_drv sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XNa15 rna15 vdd_drv 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XAa15 rbla rwla15 rna15 0 sg13_lv_nmos w=0.5u l=8u ng=2 as=0.170p ad=0.095p ps=2.36u pd=1.26u
+* bitline a, 8 rows enabled
+XDa0 rwla0 vsel eval vdd_drv 0 sg13g2_and2_1
+XPa0 rna0 vdd_drv vdd_drv vdd_drv sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XNa0 rna0 vdd_drv 0 0 sg13_lv_nmos w=0.50u l=0.13u as=0.170p ad=0.085p ps=1.68u pd=0.84u
+XAa0 rma0 vrwl rna0 0 sg13_lv_nmos w=0.50u l=8u ng=2 as=0.170p ad=0.095p ps=2.36u pd=1.26u
+XSa0 rbla rwla0 rma0 0 sg13_lv_nmos w=0.30u l=0.13u as=0.051p ad=0.102p ps=0.64u pd=1.28u
+Cw_rwla0 rwla0 0 3f
+XDa1 rwla1 vsel eval vdd_drv 0 sg13g2_and2_1
+XPa1 rna1 vdd_drv vdd_drv vdd_drv sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XNa1 rna1 vdd_drv 0 0 sg13_lv_nmos w=0.50u l=0.13u as=0.170p ad=0.085p ps=1.68u pd=0.84u
+XAa1 rma1 vrwl rna1 0 sg13_lv_nmos w=0.50u l=8u ng=2 as=0.170p ad=0.095p ps=2.36u pd=1.26u
+XSa1 rbla rwla1 rma1 0 sg13_lv_nmos w=0.30u l=0.13u as=0.051p ad=0.102p ps=0.64u pd=1.28u
+Cw_rwla1 rwla1 0 3f
+XDa2 rwla2 vsel eval vdd_drv 0 sg13g2_and2_1
+XPa2 rna2 vdd_drv vdd_drv vdd_drv sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XNa2 rna2 vdd_drv 0 0 sg13_lv_nmos w=0.50u l=0.13u as=0.170p ad=0.085p ps=1.68u pd=0.84u
+XAa2 rma2 vrwl rna2 0 sg13_lv_nmos w=0.50u l=8u ng=2 as=0.170p ad=0.095p ps=2.36u pd=1.26u
+XSa2 rbla rwla2 rma2 0 sg13_lv_nmos w=0.30u l=0.13u as=0.051p ad=0.102p ps=0.64u pd=1.28u
+Cw_rwla2 rwla2 0 3f
+XDa3 rwla3 vsel eval vdd_drv 0 sg13g2_and2_1
+XPa3 rna3 vdd_drv vdd_drv vdd_drv sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XNa3 rna3 vdd_drv 0 0 sg13_lv_nmos w=0.50u l=0.13u as=0.170p ad=0.085p ps=1.68u pd=0.84u
+XAa3 rma3 vrwl rna3 0 sg13_lv_nmos w=0.50u l=8u ng=2 as=0.170p ad=0.095p ps=2.36u pd=1.26u
+XSa3 rbla rwla3 rma3 0 sg13_lv_nmos w=0.30u l=0.13u as=0.051p ad=0.102p ps=0.64u pd=1.28u
+Cw_rwla3 rwla3 0 3f
+XDa4 rwla4 vsel eval vdd_drv 0 sg13g2_and2_1
+XPa4 rna4 vdd_drv vdd_drv vdd_drv sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XNa4 rna4 vdd_drv 0 0 sg13_lv_nmos w=0.50u l=0.13u as=0.170p ad=0.085p ps=1.68u pd=0.84u
+XAa4 rma4 vrwl rna4 0 sg13_lv_nmos w=0.50u l=8u ng=2 as=0.170p ad=0.095p ps=2.36u pd=1.26u
+XSa4 rbla rwla4 rma4 0 sg13_lv_nmos w=0.30u l=0.13u as=0.051p ad=0.102p ps=0.64u pd=1.28u
+Cw_rwla4 rwla4 0 3f
+XDa5 rwla5 vsel eval vdd_drv 0 sg13g2_and2_1
+XPa5 rna5 vdd_drv vdd_drv vdd_drv sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XNa5 rna5 vdd_drv 0 0 sg13_lv_nmos w=0.50u l=0.13u as=0.170p ad=0.085p ps=1.68u pd=0.84u
+XAa5 rma5 vrwl rna5 0 sg13_lv_nmos w=0.50u l=8u ng=2 as=0.170p ad=0.095p ps=2.36u pd=1.26u
+XSa5 rbla rwla5 rma5 0 sg13_lv_nmos w=0.30u l=0.13u as=0.051p ad=0.102p ps=0.64u pd=1.28u
+Cw_rwla5 rwla5 0 3f
+XDa6 rwla6 vsel eval vdd_drv 0 sg13g2_and2_1
+XPa6 rna6 vdd_drv vdd_drv vdd_drv sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XNa6 rna6 vdd_drv 0 0 sg13_lv_nmos w=0.50u l=0.13u as=0.170p ad=0.085p ps=1.68u pd=0.84u
+XAa6 rma6 vrwl rna6 0 sg13_lv_nmos w=0.50u l=8u ng=2 as=0.170p ad=0.095p ps=2.36u pd=1.26u
+XSa6 rbla rwla6 rma6 0 sg13_lv_nmos w=0.30u l=0.13u as=0.051p ad=0.102p ps=0.64u pd=1.28u
+Cw_rwla6 rwla6 0 3f
+XDa7 rwla7 vsel eval vdd_drv 0 sg13g2_and2_1
+XPa7 rna7 vdd_drv vdd_drv vdd_drv sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XNa7 rna7 vdd_drv 0 0 sg13_lv_nmos w=0.50u l=0.13u as=0.170p ad=0.085p ps=1.68u pd=0.84u
+XAa7 rma7 vrwl rna7 0 sg13_lv_nmos w=0.50u l=8u ng=2 as=0.170p ad=0.095p ps=2.36u pd=1.26u
+XSa7 rbla rwla7 rma7 0 sg13_lv_nmos w=0.30u l=0.13u as=0.051p ad=0.102p ps=0.64u pd=1.28u
+Cw_rwla7 rwla7 0 3f
+XDa8 rwla8 0 eval vdd_drv 0 sg13g2_and2_1
+XPa8 rna8 vdd_drv vdd_drv vdd_drv sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XNa8 rna8 vdd_drv 0 0 sg13_lv_nmos w=0.50u l=0.13u as=0.170p ad=0.085p ps=1.68u pd=0.84u
+XAa8 rma8 vrwl rna8 0 sg13_lv_nmos w=0.50u l=8u ng=2 as=0.170p ad=0.095p ps=2.36u pd=1.26u
+XSa8 rbla rwla8 rma8 0 sg13_lv_nmos w=0.30u l=0.13u as=0.051p ad=0.102p ps=0.64u pd=1.28u
+Cw_rwla8 rwla8 0 3f
+XDa9 rwla9 0 eval vdd_drv 0 sg13g2_and2_1
+XPa9 rna9 vdd_drv vdd_drv vdd_drv sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XNa9 rna9 vdd_drv 0 0 sg13_lv_nmos w=0.50u l=0.13u as=0.170p ad=0.085p ps=1.68u pd=0.84u
+XAa9 rma9 vrwl rna9 0 sg13_lv_nmos w=0.50u l=8u ng=2 as=0.170p ad=0.095p ps=2.36u pd=1.26u
+XSa9 rbla rwla9 rma9 0 sg13_lv_nmos w=0.30u l=0.13u as=0.051p ad=0.102p ps=0.64u pd=1.28u
+Cw_rwla9 rwla9 0 3f
+XDa10 rwla10 0 eval vdd_drv 0 sg13g2_and2_1
+XPa10 rna10 vdd_drv vdd_drv vdd_drv sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XNa10 rna10 vdd_drv 0 0 sg13_lv_nmos w=0.50u l=0.13u as=0.170p ad=0.085p ps=1.68u pd=0.84u
+XAa10 rma10 vrwl rna10 0 sg13_lv_nmos w=0.50u l=8u ng=2 as=0.170p ad=0.095p ps=2.36u pd=1.26u
+XSa10 rbla rwla10 rma10 0 sg13_lv_nmos w=0.30u l=0.13u as=0.051p ad=0.102p ps=0.64u pd=1.28u
+Cw_rwla10 rwla10 0 3f
+XDa11 rwla11 0 eval vdd_drv 0 sg13g2_and2_1
+XPa11 rna11 vdd_drv vdd_drv vdd_drv sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XNa11 rna11 vdd_drv 0 0 sg13_lv_nmos w=0.50u l=0.13u as=0.170p ad=0.085p ps=1.68u pd=0.84u
+XAa11 rma11 vrwl rna11 0 sg13_lv_nmos w=0.50u l=8u ng=2 as=0.170p ad=0.095p ps=2.36u pd=1.26u
+XSa11 rbla rwla11 rma11 0 sg13_lv_nmos w=0.30u l=0.13u as=0.051p ad=0.102p ps=0.64u pd=1.28u
+Cw_rwla11 rwla11 0 3f
+XDa12 rwla12 0 eval vdd_drv 0 sg13g2_and2_1
+XPa12 rna12 vdd_drv vdd_drv vdd_drv sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XNa12 rna12 vdd_drv 0 0 sg13_lv_nmos w=0.50u l=0.13u as=0.170p ad=0.085p ps=1.68u pd=0.84u
+XAa12 rma12 vrwl rna12 0 sg13_lv_nmos w=0.50u l=8u ng=2 as=0.170p ad=0.095p ps=2.36u pd=1.26u
+XSa12 rbla rwla12 rma12 0 sg13_lv_nmos w=0.30u l=0.13u as=0.051p ad=0.102p ps=0.64u pd=1.28u
+Cw_rwla12 rwla12 0 3f
+XDa13 rwla13 0 eval vdd_drv 0 sg13g2_and2_1
+XPa13 rna13 vdd_drv vdd_drv vdd_drv sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XNa13 rna13 vdd_drv 0 0 sg13_lv_nmos w=0.50u l=0.13u as=0.170p ad=0.085p ps=1.68u pd=0.84u
+XAa13 rma13 vrwl rna13 0 sg13_lv_nmos w=0.50u l=8u ng=2 as=0.170p ad=0.095p ps=2.36u pd=1.26u
+XSa13 rbla rwla13 rma13 0 sg13_lv_nmos w=0.30u l=0.13u as=0.051p ad=0.102p ps=0.64u pd=1.28u
+Cw_rwla13 rwla13 0 3f
+XDa14 rwla14 0 eval vdd_drv 0 sg13g2_and2_1
+XPa14 rna14 vdd_drv vdd_drv vdd_drv sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XNa14 rna14 vdd_drv 0 0 sg13_lv_nmos w=0.50u l=0.13u as=0.170p ad=0.085p ps=1.68u pd=0.84u
+XAa14 rma14 vrwl rna14 0 sg13_lv_nmos w=0.50u l=8u ng=2 as=0.170p ad=0.095p ps=2.36u pd=1.26u
+XSa14 rbla rwla14 rma14 0 sg13_lv_nmos w=0.30u l=0.13u as=0.051p ad=0.102p ps=0.64u pd=1.28u
+Cw_rwla14 rwla14 0 3f
+XDa15 rwla15 0 eval vdd_drv 0 sg13g2_and2_1
+XPa15 rna15 vdd_drv vdd_drv vdd_drv sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XNa15 rna15 vdd_drv 0 0 sg13_lv_nmos w=0.50u l=0.13u as=0.170p ad=0.085p ps=1.68u pd=0.84u
+XAa15 rma15 vrwl rna15 0 sg13_lv_nmos w=0.50u l=8u ng=2 as=0.170p ad=0.095p ps=2.36u pd=1.26u
+XSa15 rbla rwla15 rma15 0 sg13_lv_nmos w=0.30u l=0.13u as=0.051p ad=0.102p ps=0.64u pd=1.28u
+Cw_rwla15 rwla15 0 3f
 
-XDb0 vdd_drv 0 vdd_drv eval rwlb0 vrwl vdd_drv 0 rwl_driver
-XPb0 rnb0 vdd_drv vdd_drv vdd_drv sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XNb0 rnb0 vdd_drv 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XAb0 rblb rwlb0 rnb0 0 sg13_lv_nmos w=0.5u l=8u ng=2 as=0.170p ad=0.095p ps=2.36u pd=1.26u
-XDb1 vdd_drv 0 vdd_drv eval rwlb1 vrwl vdd_drv 0 rwl_driver
-XPb1 rnb1 vdd_drv vdd_drv vdd_drv sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XNb1 rnb1 vdd_drv 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XAb1 rblb rwlb1 rnb1 0 sg13_lv_nmos w=0.5u l=8u ng=2 as=0.170p ad=0.095p ps=2.36u pd=1.26u
-XDb2 vdd_drv 0 vdd_drv eval rwlb2 vrwl vdd_drv 0 rwl_driver
-XPb2 rnb2 vdd_drv vdd_drv vdd_drv sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XNb2 rnb2 vdd_drv 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XAb2 rblb rwlb2 rnb2 0 sg13_lv_nmos w=0.5u l=8u ng=2 as=0.170p ad=0.095p ps=2.36u pd=1.26u
-XDb3 vdd_drv 0 vdd_drv eval rwlb3 vrwl vdd_drv 0 rwl_driver
-XPb3 rnb3 vdd_drv vdd_drv vdd_drv sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XNb3 rnb3 vdd_drv 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XAb3 rblb rwlb3 rnb3 0 sg13_lv_nmos w=0.5u l=8u ng=2 as=0.170p ad=0.095p ps=2.36u pd=1.26u
-XDb4 vdd_drv 0 vdd_drv eval rwlb4 vrwl vdd_drv 0 rwl_driver
-XPb4 rnb4 vdd_drv vdd_drv vdd_drv sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XNb4 rnb4 vdd_drv 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XAb4 rblb rwlb4 rnb4 0 sg13_lv_nmos w=0.5u l=8u ng=2 as=0.170p ad=0.095p ps=2.36u pd=1.26u
-XDb5 vdd_drv 0 vdd_drv eval rwlb5 vrwl vdd_drv 0 rwl_driver
-XPb5 rnb5 vdd_drv vdd_drv vdd_drv sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XNb5 rnb5 vdd_drv 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XAb5 rblb rwlb5 rnb5 0 sg13_lv_nmos w=0.5u l=8u ng=2 as=0.170p ad=0.095p ps=2.36u pd=1.26u
-XDb6 vdd_drv 0 vdd_drv eval rwlb6 vrwl vdd_drv 0 rwl_driver
-XPb6 rnb6 vdd_drv vdd_drv vdd_drv sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XNb6 rnb6 vdd_drv 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XAb6 rblb rwlb6 rnb6 0 sg13_lv_nmos w=0.5u l=8u ng=2 as=0.170p ad=0.095p ps=2.36u pd=1.26u
-XDb7 vdd_drv 0 vdd_drv eval rwlb7 vrwl vdd_drv 0 rwl_driver
-XPb7 rnb7 vdd_drv vdd_drv vdd_drv sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XNb7 rnb7 vdd_drv 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XAb7 rblb rwlb7 rnb7 0 sg13_lv_nmos w=0.5u l=8u ng=2 as=0.170p ad=0.095p ps=2.36u pd=1.26u
-XDb8 vdd_drv 0 vdd_drv eval rwlb8 vrwl_one vdd_one 0 rwl_driver
-XPb8 rnb8 vdd_drv vdd_drv vdd_drv sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XNb8 rnb8 vdd_drv 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XAb8 rblb rwlb8 rnb8 0 sg13_lv_nmos w=0.5u l=8u ng=2 as=0.170p ad=0.095p ps=2.36u pd=1.26u
-XDb9 0 0 vdd_drv eval rwlb9 vrwl vdd_drv 0 rwl_driver
-XPb9 rnb9 vdd_drv vdd_drv vdd_drv sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XNb9 rnb9 vdd_drv 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XAb9 rblb rwlb9 rnb9 0 sg13_lv_nmos w=0.5u l=8u ng=2 as=0.170p ad=0.095p ps=2.36u pd=1.26u
-XDb10 0 0 vdd_drv eval rwlb10 vrwl vdd_drv 0 rwl_driver
-XPb10 rnb10 vdd_drv vdd_drv vdd_drv sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XNb10 rnb10 vdd_drv 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XAb10 rblb rwlb10 rnb10 0 sg13_lv_nmos w=0.5u l=8u ng=2 as=0.170p ad=0.095p ps=2.36u pd=1.26u
-XDb11 0 0 vdd_drv eval rwlb11 vrwl vdd_drv 0 rwl_driver
-XPb11 rnb11 vdd_drv vdd_drv vdd_drv sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XNb11 rnb11 vdd_drv 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XAb11 rblb rwlb11 rnb11 0 sg13_lv_nmos w=0.5u l=8u ng=2 as=0.170p ad=0.095p ps=2.36u pd=1.26u
-XDb12 0 0 vdd_drv eval rwlb12 vrwl vdd_drv 0 rwl_driver
-XPb12 rnb12 vdd_drv vdd_drv vdd_drv sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XNb12 rnb12 vdd_drv 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XAb12 rblb rwlb12 rnb12 0 sg13_lv_nmos w=0.5u l=8u ng=2 as=0.170p ad=0.095p ps=2.36u pd=1.26u
-XDb13 0 0 vdd_drv eval rwlb13 vrwl vdd_drv 0 rwl_driver
-XPb13 rnb13 vdd_drv vdd_drv vdd_drv sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XNb13 rnb13 vdd_drv 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XAb13 rblb rwlb13 rnb13 0 sg13_lv_nmos w=0.5u l=8u ng=2 as=0.170p ad=0.095p ps=2.36u pd=1.26u
-XDb14 0 0 vdd_drv eval rwlb14 vrwl vdd_drv 0 rwl_driver
-XPb14 rnb14 vdd_drv vdd_drv vdd_drv sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XNb14 rnb14 vdd_drv 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XAb14 rblb rwlb14 rnb14 0 sg13_lv_nmos w=0.5u l=8u ng=2 as=0.170p ad=0.095p ps=2.36u pd=1.26u
-XDb15 0 0 vdd_drv eval rwlb15 vrwl vdd_drv 0 rwl_driver
-XPb15 rnb15 vdd_drv vdd_drv vdd_drv sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XNb15 rnb15 vdd_drv 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XAb15 rblb rwlb15 rnb15 0 sg13_lv_nmos w=0.5u l=8u ng=2 as=0.170p ad=0.095p ps=2.36u pd=1.26u
-
-* the ninth row of bitline b draws its word-line charge through these
-Vmr vrwl vrwl_one 0
+* bitline b, 9 rows enabled
+XDb0 rwlb0 vsel eval vdd_drv 0 sg13g2_and2_1
+XPb0 rnb0 vdd_drv vdd_drv vdd_drv sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XNb0 rnb0 vdd_drv 0 0 sg13_lv_nmos w=0.50u l=0.13u as=0.170p ad=0.085p ps=1.68u pd=0.84u
+XAb0 rmb0 vrwl rnb0 0 sg13_lv_nmos w=0.50u l=8u ng=2 as=0.170p ad=0.095p ps=2.36u pd=1.26u
+XSb0 rblb rwlb0 rmb0 0 sg13_lv_nmos w=0.30u l=0.13u as=0.051p ad=0.102p ps=0.64u pd=1.28u
+Cw_rwlb0 rwlb0 0 3f
+XDb1 rwlb1 vsel eval vdd_drv 0 sg13g2_and2_1
+XPb1 rnb1 vdd_drv vdd_drv vdd_drv sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XNb1 rnb1 vdd_drv 0 0 sg13_lv_nmos w=0.50u l=0.13u as=0.170p ad=0.085p ps=1.68u pd=0.84u
+XAb1 rmb1 vrwl rnb1 0 sg13_lv_nmos w=0.50u l=8u ng=2 as=0.170p ad=0.095p ps=2.36u pd=1.26u
+XSb1 rblb rwlb1 rmb1 0 sg13_lv_nmos w=0.30u l=0.13u as=0.051p ad=0.102p ps=0.64u pd=1.28u
+Cw_rwlb1 rwlb1 0 3f
+XDb2 rwlb2 vsel eval vdd_drv 0 sg13g2_and2_1
+XPb2 rnb2 vdd_drv vdd_drv vdd_drv sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XNb2 rnb2 vdd_drv 0 0 sg13_lv_nmos w=0.50u l=0.13u as=0.170p ad=0.085p ps=1.68u pd=0.84u
+XAb2 rmb2 vrwl rnb2 0 sg13_lv_nmos w=0.50u l=8u ng=2 as=0.170p ad=0.095p ps=2.36u pd=1.26u
+XSb2 rblb rwlb2 rmb2 0 sg13_lv_nmos w=0.30u l=0.13u as=0.051p ad=0.102p ps=0.64u pd=1.28u
+Cw_rwlb2 rwlb2 0 3f
+XDb3 rwlb3 vsel eval vdd_drv 0 sg13g2_and2_1
+XPb3 rnb3 vdd_drv vdd_drv vdd_drv sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XNb3 rnb3 vdd_drv 0 0 sg13_lv_nmos w=0.50u l=0.13u as=0.170p ad=0.085p ps=1.68u pd=0.84u
+XAb3 rmb3 vrwl rnb3 0 sg13_lv_nmos w=0.50u l=8u ng=2 as=0.170p ad=0.095p ps=2.36u pd=1.26u
+XSb3 rblb rwlb3 rmb3 0 sg13_lv_nmos w=0.30u l=0.13u as=0.051p ad=0.102p ps=0.64u pd=1.28u
+Cw_rwlb3 rwlb3 0 3f
+XDb4 rwlb4 vsel eval vdd_drv 0 sg13g2_and2_1
+XPb4 rnb4 vdd_drv vdd_drv vdd_drv sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XNb4 rnb4 vdd_drv 0 0 sg13_lv_nmos w=0.50u l=0.13u as=0.170p ad=0.085p ps=1.68u pd=0.84u
+XAb4 rmb4 vrwl rnb4 0 sg13_lv_nmos w=0.50u l=8u ng=2 as=0.170p ad=0.095p ps=2.36u pd=1.26u
+XSb4 rblb rwlb4 rmb4 0 sg13_lv_nmos w=0.30u l=0.13u as=0.051p ad=0.102p ps=0.64u pd=1.28u
+Cw_rwlb4 rwlb4 0 3f
+XDb5 rwlb5 vsel eval vdd_drv 0 sg13g2_and2_1
+XPb5 rnb5 vdd_drv vdd_drv vdd_drv sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XNb5 rnb5 vdd_drv 0 0 sg13_lv_nmos w=0.50u l=0.13u as=0.170p ad=0.085p ps=1.68u pd=0.84u
+XAb5 rmb5 vrwl rnb5 0 sg13_lv_nmos w=0.50u l=8u ng=2 as=0.170p ad=0.095p ps=2.36u pd=1.26u
+XSb5 rblb rwlb5 rmb5 0 sg13_lv_nmos w=0.30u l=0.13u as=0.051p ad=0.102p ps=0.64u pd=1.28u
+Cw_rwlb5 rwlb5 0 3f
+XDb6 rwlb6 vsel eval vdd_drv 0 sg13g2_and2_1
+XPb6 rnb6 vdd_drv vdd_drv vdd_drv sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XNb6 rnb6 vdd_drv 0 0 sg13_lv_nmos w=0.50u l=0.13u as=0.170p ad=0.085p ps=1.68u pd=0.84u
+XAb6 rmb6 vrwl rnb6 0 sg13_lv_nmos w=0.50u l=8u ng=2 as=0.170p ad=0.095p ps=2.36u pd=1.26u
+XSb6 rblb rwlb6 rmb6 0 sg13_lv_nmos w=0.30u l=0.13u as=0.051p ad=0.102p ps=0.64u pd=1.28u
+Cw_rwlb6 rwlb6 0 3f
+XDb7 rwlb7 vsel eval vdd_drv 0 sg13g2_and2_1
+XPb7 rnb7 vdd_drv vdd_drv vdd_drv sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XNb7 rnb7 vdd_drv 0 0 sg13_lv_nmos w=0.50u l=0.13u as=0.170p ad=0.085p ps=1.68u pd=0.84u
+XAb7 rmb7 vrwl rnb7 0 sg13_lv_nmos w=0.50u l=8u ng=2 as=0.170p ad=0.095p ps=2.36u pd=1.26u
+XSb7 rblb rwlb7 rmb7 0 sg13_lv_nmos w=0.30u l=0.13u as=0.051p ad=0.102p ps=0.64u pd=1.28u
+Cw_rwlb7 rwlb7 0 3f
+XDb8 rwlb8 vsel eval vdd_one 0 sg13g2_and2_1
+XPb8 rnb8 vdd_drv vdd_drv vdd_drv sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XNb8 rnb8 vdd_drv 0 0 sg13_lv_nmos w=0.50u l=0.13u as=0.170p ad=0.085p ps=1.68u pd=0.84u
+XAb8 rmb8 vrwl rnb8 0 sg13_lv_nmos w=0.50u l=8u ng=2 as=0.170p ad=0.095p ps=2.36u pd=1.26u
+XSb8 rblb rwlb8 rmb8 0 sg13_lv_nmos w=0.30u l=0.13u as=0.051p ad=0.102p ps=0.64u pd=1.28u
+Cw_rwlb8 rwlb8 0 3f
+XDb9 rwlb9 0 eval vdd_drv 0 sg13g2_and2_1
+XPb9 rnb9 vdd_drv vdd_drv vdd_drv sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XNb9 rnb9 vdd_drv 0 0 sg13_lv_nmos w=0.50u l=0.13u as=0.170p ad=0.085p ps=1.68u pd=0.84u
+XAb9 rmb9 vrwl rnb9 0 sg13_lv_nmos w=0.50u l=8u ng=2 as=0.170p ad=0.095p ps=2.36u pd=1.26u
+XSb9 rblb rwlb9 rmb9 0 sg13_lv_nmos w=0.30u l=0.13u as=0.051p ad=0.102p ps=0.64u pd=1.28u
+Cw_rwlb9 rwlb9 0 3f
+XDb10 rwlb10 0 eval vdd_drv 0 sg13g2_and2_1
+XPb10 rnb10 vdd_drv vdd_drv vdd_drv sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XNb10 rnb10 vdd_drv 0 0 sg13_lv_nmos w=0.50u l=0.13u as=0.170p ad=0.085p ps=1.68u pd=0.84u
+XAb10 rmb10 vrwl rnb10 0 sg13_lv_nmos w=0.50u l=8u ng=2 as=0.170p ad=0.095p ps=2.36u pd=1.26u
+XSb10 rblb rwlb10 rmb10 0 sg13_lv_nmos w=0.30u l=0.13u as=0.051p ad=0.102p ps=0.64u pd=1.28u
+Cw_rwlb10 rwlb10 0 3f
+XDb11 rwlb11 0 eval vdd_drv 0 sg13g2_and2_1
+XPb11 rnb11 vdd_drv vdd_drv vdd_drv sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XNb11 rnb11 vdd_drv 0 0 sg13_lv_nmos w=0.50u l=0.13u as=0.170p ad=0.085p ps=1.68u pd=0.84u
+XAb11 rmb11 vrwl rnb11 0 sg13_lv_nmos w=0.50u l=8u ng=2 as=0.170p ad=0.095p ps=2.36u pd=1.26u
+XSb11 rblb rwlb11 rmb11 0 sg13_lv_nmos w=0.30u l=0.13u as=0.051p ad=0.102p ps=0.64u pd=1.28u
+Cw_rwlb11 rwlb11 0 3f
+XDb12 rwlb12 0 eval vdd_drv 0 sg13g2_and2_1
+XPb12 rnb12 vdd_drv vdd_drv vdd_drv sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XNb12 rnb12 vdd_drv 0 0 sg13_lv_nmos w=0.50u l=0.13u as=0.170p ad=0.085p ps=1.68u pd=0.84u
+XAb12 rmb12 vrwl rnb12 0 sg13_lv_nmos w=0.50u l=8u ng=2 as=0.170p ad=0.095p ps=2.36u pd=1.26u
+XSb12 rblb rwlb12 rmb12 0 sg13_lv_nmos w=0.30u l=0.13u as=0.051p ad=0.102p ps=0.64u pd=1.28u
+Cw_rwlb12 rwlb12 0 3f
+XDb13 rwlb13 0 eval vdd_drv 0 sg13g2_and2_1
+XPb13 rnb13 vdd_drv vdd_drv vdd_drv sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XNb13 rnb13 vdd_drv 0 0 sg13_lv_nmos w=0.50u l=0.13u as=0.170p ad=0.085p ps=1.68u pd=0.84u
+XAb13 rmb13 vrwl rnb13 0 sg13_lv_nmos w=0.50u l=8u ng=2 as=0.170p ad=0.095p ps=2.36u pd=1.26u
+XSb13 rblb rwlb13 rmb13 0 sg13_lv_nmos w=0.30u l=0.13u as=0.051p ad=0.102p ps=0.64u pd=1.28u
+Cw_rwlb13 rwlb13 0 3f
+XDb14 rwlb14 0 eval vdd_drv 0 sg13g2_and2_1
+XPb14 rnb14 vdd_drv vdd_drv vdd_drv sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XNb14 rnb14 vdd_drv 0 0 sg13_lv_nmos w=0.50u l=0.13u as=0.170p ad=0.085p ps=1.68u pd=0.84u
+XAb14 rmb14 vrwl rnb14 0 sg13_lv_nmos w=0.50u l=8u ng=2 as=0.170p ad=0.095p ps=2.36u pd=1.26u
+XSb14 rblb rwlb14 rmb14 0 sg13_lv_nmos w=0.30u l=0.13u as=0.051p ad=0.102p ps=0.64u pd=1.28u
+Cw_rwlb14 rwlb14 0 3f
+XDb15 rwlb15 0 eval vdd_drv 0 sg13g2_and2_1
+XPb15 rnb15 vdd_drv vdd_drv vdd_drv sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XNb15 rnb15 vdd_drv 0 0 sg13_lv_nmos w=0.50u l=0.13u as=0.170p ad=0.085p ps=1.68u pd=0.84u
+XAb15 rmb15 vrwl rnb15 0 sg13_lv_nmos w=0.50u l=8u ng=2 as=0.170p ad=0.095p ps=2.36u pd=1.26u
+XSb15 rblb rwlb15 rmb15 0 sg13_lv_nmos w=0.30u l=0.13u as=0.051p ad=0.102p ps=0.64u pd=1.28u
+Cw_rwlb15 rwlb15 0 3f
 
 * ============================================================================
 * Write driver, row 0 active
@@ -280,7 +352,7 @@ Cw_wbl wbl 0 16f
 
 .save v(vbench) v(clk) v(pre_b) v(eval) v(strobe) v(wp) v(trip) v(vrwl) v(rbla) v(rblb)
 + v(trwl) v(xtr.tbl) v(rwlb8) v(wwl0) v(vfb) v(fbl0)
-+ i(Vpg) i(Vtr) i(Vbias) i(Vdrv) i(Vwr) i(Vpc) i(Vone) i(Vmr)
++ i(Vpg) i(Vtr) i(Vbias) i(Vdrv) i(Vwr) i(Vpc) i(Vone)
 
 .tran 0.1n 240n
 
@@ -288,87 +360,109 @@ Cw_wbl wbl 0 16f
 run
 
 * settled cycle: clk rises at 201 ns, falls at 221 ns
-let half = 0.5*v(vbench)[0]
-meas tran t_clkr when v(clk)=$&half rise=6
-meas tran t_evr  when v(eval)=$&half rise=6
-meas tran t_evf  when v(eval)=$&half fall=6
-meas tran t_trip when v(trip)=$&half rise=6
-meas tran t_str  when v(strobe)=$&half rise=6
-meas tran t_wpr  when v(wp)=$&half rise=6
-meas tran t_wpf  when v(wp)=$&half fall=6
-meas tran t_strf when v(strobe)=$&half fall=6
-meas tran t_prer when v(pre_b)=$&half rise=6
+let vsup = v(vbench)[0]
+let half = 0.5*vsup
+meas tran t_clkr when v(clk)=$&half rise=1 td=200n
+meas tran t_clkf when v(clk)=$&half fall=1 td=200n
+meas tran t_evr  when v(eval)=$&half rise=1 td=200n
+meas tran t_evf  when v(eval)=$&half fall=1 td=200n
+meas tran t_rel  when v(pre_b)=$&half rise=1 td=200n
+meas tran t_trip when v(trip)=$&half rise=1 td=200n
+meas tran t_str  when v(strobe)=$&half rise=1 td=200n
+meas tran t_wpr  when v(wp)=$&half rise=1 td=200n
+meas tran t_wpf  when v(wp)=$&half fall=1 td=200n
+meas tran t_strf when v(strobe)=$&half fall=1 td=200n
 meas tran vrwl_v   find v(vrwl) at=220n
 meas tran vrwl_min min v(vrwl) from=221n to=235n
+meas tran vrwl_max max v(vrwl) from=221n to=235n
 meas tran va find v(rbla) at=$&t_str
 meas tran vb find v(rblb) at=$&t_str
 meas tran vpre find v(rbla) at=220n
-let teval = (t_evf-t_evr)*1e9
+
+* the bitlines float from the precharge release to the trip
+let teval = (t_trip-t_rel)*1e9
+let wlon = (t_evf-t_evr)*1e9
 let sdel = (t_str-t_trip)*1e9
 let wps = (t_wpr-t_clkr)*1e9
 let wpe = (t_wpf-t_clkr)*1e9
+let wplead = (t_clkf-t_wpf)*1e9
 let strend = (t_strf-t_clkr)*1e9
-let prelead = (t_evr-t_prer)*1e9
 let droop = (vrwl_v-vrwl_min)*1e3
+let vrwlpp = (vrwl_max-vrwl_min)*1e3
 let step = (va-vb)*1e3
-let preerr = (v(vbench)[0]-vpre)*1e3
+let preerr = (vsup-vpre)*1e3
 
-* word-line rise, 10 to 90 % of the line's own level in the window; vrwl
-* droops as the lines draw their charge, so its level before the window
-* is not reached at ff_hot
-meas tran rwl_top max v(rwlb8) from=$&t_evr to=$&t_evf
-meas tran trwl_top max v(trwl) from=$&t_evr to=$&t_evf
-let lo = 0.1*rwl_top
-let hi = 0.9*rwl_top
+* word-line rise, 10 to 90 %, and the hold from 90 % to the release
+meas tran rwl_top  max v(rwlb8) from=$&t_evr to=$&t_evf
+meas tran trwl_top max v(trwl)  from=$&t_evr to=$&t_evf
+let lo  = 0.1*rwl_top
+let hi  = 0.9*rwl_top
 let tlo = 0.1*trwl_top
 let thi = 0.9*trwl_top
-meas tran rwl_10 when v(rwlb8)=$&lo rise=6
-meas tran rwl_90 when v(rwlb8)=$&hi rise=6
-meas tran trwl_10 when v(trwl)=$&tlo rise=6
-meas tran trwl_90 when v(trwl)=$&thi rise=6
-* strobe after the word line has fallen to 10 % of its level
-meas tran rwl_off when v(rwlb8)=$&lo fall=6
+meas tran rwl_10  when v(rwlb8)=$&lo rise=1 td=200n
+meas tran rwl_90  when v(rwlb8)=$&hi rise=1 td=200n
+meas tran trwl_10 when v(trwl)=$&tlo rise=1 td=200n
+meas tran trwl_90 when v(trwl)=$&thi rise=1 td=200n
+meas tran rwl_off when v(rwlb8)=$&lo fall=1 td=200n
 let strobe_after_rwl = (t_str-rwl_off)*1e9
-let rwlr = (rwl_90-rwl_10)*1e9
+let rwlr  = (rwl_90-rwl_10)*1e9
 let trwlr = (trwl_90-trwl_10)*1e9
+let hold  = (t_rel-rwl_90)*1e9
 
-* charge per cycle
-meas tran q_one  integ i(Vmr)   from=200n to=240n
-meas tran q_oned integ i(Vone)  from=200n to=240n
+* highest bitline levels from the falling edge to the strobe
+meas tran pka max v(rbla)    from=$&t_clkf to=$&t_str
+meas tran pkb max v(rblb)    from=$&t_clkf to=$&t_str
+meas tran pkt max v(xtr.tbl) from=$&t_clkf to=$&t_trip
+let rblpk = (pka-vsup)*1e3
+if pkb > pka
+  let rblpk = (pkb-vsup)*1e3
+end
+let tblpk = (pkt-vsup)*1e3
+
+* charge and energy per cycle
+meas tran q_one  integ i(Vone)  from=200n to=240n
+meas tran q_drv  integ i(Vdrv)  from=200n to=240n
 meas tran q_pg   integ i(Vpg)   from=200n to=240n
 meas tran q_tr   integ i(Vtr)   from=200n to=240n
 meas tran q_bias integ i(Vbias) from=200n to=240n
 meas tran q_pc   integ i(Vpc)   from=200n to=240n
-let qwl = (q_one-q_oned)*1e15
-let qwlr = q_one*1e15
-let epg = -q_pg*v(vbench)[0]*1e15
-let etr = -q_tr*v(vbench)[0]*1e15
-let ebias = -q_bias*v(vbench)[0]*1e15
-let epc = -q_pc*v(vbench)[0]*1e15
+let qwl   = -q_one*1e15
+let ewl   = -q_one*vsup*1e15
+let edrv  = -q_drv*vsup*1e15
+let epg   = -q_pg*vsup*1e15
+let etr   = -q_tr*vsup*1e15
+let ebias = -q_bias*vsup*1e15
+let epc   = -q_pc*vsup*1e15
 
 * write row and vfb
-meas tran vfb_min min v(vfb) from=80n to=200n
-meas tran vfb_end find v(vfb) at=79n
+meas tran vfb_min  min v(vfb)  from=80n to=200n
+meas tran vfb_end  find v(vfb) at=79n
 meas tran wwl0_max max v(wwl0) from=80n to=120n
 meas tran fbl0_min min v(fbl0) from=80n to=120n
 let vfbdip = (vfb_end-vfb_min)*1e3
 
 echo "teval_ns = $&teval"
+echo "wl_on_ns = $&wlon"
+echo "hold_ns = $&hold"
+echo "rbl_peak_mv = $&rblpk"
+echo "tbl_peak_mv = $&tblpk"
 echo "vrwl_v = $&vrwl_v"
 echo "vrwl_droop_mv = $&droop"
+echo "vrwl_ripple_mv = $&vrwlpp"
 echo "step_mv = $&step"
 echo "rbl_count9_v = $&vb"
 echo "strobe_delay_ns = $&sdel"
 echo "strobe_after_rwl_off_ns = $&strobe_after_rwl"
 echo "wp_start_ns = $&wps"
-echo "strobe_end_ns = $&strend"
-echo "precharge_off_lead_ns = $&prelead"
 echo "wp_end_ns = $&wpe"
+echo "wp_end_lead_ns = $&wplead"
+echo "strobe_end_ns = $&strend"
 echo "precharge_err_mv = $&preerr"
 echo "rwl_rise_ns = $&rwlr"
 echo "trwl_rise_ns = $&trwlr"
 echo "wl_charge_fc = $&qwl"
-echo "wl_charge_vrwl_fc = $&qwlr"
+echo "wl_fj = $&ewl"
+echo "ports_fj = $&edrv"
 echo "phase_gen_fj = $&epg"
 echo "timing_fj = $&etr"
 echo "bias_fj = $&ebias"

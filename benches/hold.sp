@@ -3,8 +3,6 @@ Algaro hold bench: butterfly hold margin of one st13t
 * hold.sp  Butterfly hold margin of one idle cell
 * ============================================================================
 
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-
 * supplies and feedback bias
 vdd_a   vdd      0  {vdd}
 vss_a   vss      0  0
@@ -15,11 +13,12 @@ rfb     vfb_src  fbl  10k
 xbuf_wwl   wwl   vss vdd vss sg13g2_buf_1
 xbuf_wwlb  wwlb  vdd vdd vss sg13g2_buf_1
 xbuf_rwl   rwl   vss vdd vss sg13g2_buf_1
+xbuf_vrwl  vrwl  vss vdd vss sg13g2_buf_1
 xbuf_inc   inc   vdd vdd vss sg13g2_buf_1
 xbuf_wbl   wbl   vss vdd vss sg13g2_buf_1
 xbuf_rbl   rbl   vdd vdd vss sg13g2_buf_1
 
-xcell  wbl rbl rwl wwl wwlb fbl inc vss vdd vss st13t
+xcell  wbl rbl rwl vrwl wwl wwlb fbl inc vss vdd vss st13t
 
 * Each curve is traced along a 45 degree diagonal. Sweep A forces
 * q = qb + c and sweep B forces qb = q - c, so at equal c the side of the

@@ -5,7 +5,7 @@
 * Write-Assist", chapter 4, sections 4.2 and 4.3. The read inverter is driven
 * from Q, so Q = 1 (weight 1) is the state that sinks read current.
 
-.subckt st13t wbl rbl rwl wwl wwlb fbl inc vvss vdd vss
+.subckt st13t wbl rbl rwl vrwl wwl wwlb fbl inc vvss vdd vss
 
 * Schmitt-trigger inverter driving q
 * The inc switch sits above the input device, so the feedback path from fbl
@@ -32,12 +32,15 @@ xwp     wbl wwlb q  vdd sg13_lv_pmos w=0.30u l=0.13u ad=0.102p as=0.102p pd=1.28
 xrp     rn  q   vdd  vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xrn     rn  q   vvss vss sg13_lv_nmos w=0.50u l=0.13u ad=0.085p as=0.170p pd=0.84u ps=1.68u
 
-* read access device
-* Two 0.25 um fingers with the drain shared between them. The half-count
-* device is one such finger, so both see the same narrow-width shift and
-* the ratio stays at 0.50 over corners, where a plain 0.25 against 0.50 um
-* pair moves from 0.48 to 0.57. L = 8 um sets the current matching at the
-* reduced word-line level.
-xrat    rbl rwl rn  vss sg13_lv_nmos w=0.50u l=8u ng=2 ad=0.095p as=0.170p pd=1.26u ps=2.36u
+* read access device and row switch
+* The long device's gate sits at the tracking level all the time and the
+* row is selected by a short switch on its drain. A pulsed 8 um gate forms
+* and loses about 8 fC of channel each cycle, more than a count, over a
+* transit time longer than the window, so the bitline would carry charge
+* that no model agrees on. The switch's own charge is under 0.5 fC.
+* Two 0.25 um fingers with the drain shared between them; the half cell is
+* one such finger, so both see the same narrow-width shift.
+xrat    rmid vrwl rn  vss sg13_lv_nmos w=0.50u l=8u    ng=2 ad=0.095p as=0.170p pd=1.26u ps=2.36u
+xrsw    rbl  rwl rmid vss sg13_lv_nmos w=0.30u l=0.13u      ad=0.102p as=0.051p pd=1.28u ps=0.64u
 
 .ends st13t
