@@ -60,8 +60,8 @@ XTR trwl vrwl pre_b trip vdd_tr 0 timing_replica
 
 XPCA pre_b rbla vdd_pc precharge
 XPCB pre_b rblb vdd_pc precharge
-XCBA rbla 0 cap_cmim w=17.5u l=17.5u
-XCBB rblb 0 cap_cmim w=17.5u l=17.5u
+XCBA rbla 0 cap_cmim w=14.5u l=14.5u
+XCBB rblb 0 cap_cmim w=14.5u l=14.5u
 * 16 cells, about 80 um
 Cw_rbla rbla 0 18f
 Cw_rblb rblb 0 18f

@@ -28,11 +28,11 @@ xrow14 wbl rbl rwl14 vrwl wwl14 wwlb14 fbl14 inc14 vvss vdd vss st13t
 xrow15 wbl rbl rwl15 vrwl wwl15 wwlb15 fbl15 inc15 vvss vdd vss st13t
 
 * read bitline capacitor
-* About 0.46 pF of cap_cmim, about 0.5 pF on rbl with the wire, the drains
-* and the comparator input. With the timing replica's Ct it gives about
-* 25 mV a count at tt for cells at the present word-line level; both
+* About 0.32 pF of cap_cmim, about 0.4 pF on rbl with the wire, the drains,
+* the precharge device and the comparator input. With the timing replica's
+* Ct it gives about 25 mV a count at tt for cells at 1.8 uA; both
 * capacitors scale with the cell current to keep the window.
-xcbl    rbl vss cap_cmim w=17.5u l=17.5u
+xcbl    rbl vss cap_cmim w=14.5u l=14.5u
 
 * wire estimates, 16 rows at a 5 um pitch plus 10 um to the capacitor
 Cw_rbl  rbl vss 18f

@@ -18,10 +18,10 @@ XHD2N hd2 hd1 vss vss sg13_lv_nmos w=0.3u  l=0.5u  as=0.102p ad=0.102p ps=1.28u 
 XHD2P hd2 hd1 vdd vdd sg13_lv_pmos w=0.3u  l=0.5u  as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * nor of clk and delayed clk
-XPRP1 prn1  clk vdd  vdd sg13_lv_pmos w=1u   l=0.13u as=0.34p  ad=0.17p  ps=2.68u pd=1.34u
-XPRP2 pre_b hd2 prn1 vdd sg13_lv_pmos w=1u   l=0.13u as=0.17p  ad=0.34p  ps=1.34u pd=2.68u
-XPRN1 pre_b clk vss  vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
-XPRN2 pre_b hd2 vss  vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
+XPRP1 prn1  clk vdd  vdd sg13_lv_pmos w=2u   l=0.13u as=0.68p  ad=0.34p  ps=4.68u pd=2.34u
+XPRP2 pre_b hd2 prn1 vdd sg13_lv_pmos w=2u   l=0.13u as=0.34p  ad=0.68p  ps=2.34u pd=4.68u
+XPRN1 pre_b clk vss  vss sg13_lv_nmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+XPRN2 pre_b hd2 vss  vss sg13_lv_nmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
 
 * three precharge gates, about 50 um
 Cw_pre_b pre_b vss 10f

@@ -25,11 +25,13 @@ XRS1 tbl trwl rm1 vss sg13_lv_nmos w=0.30u l=0.13u      as=0.051p ad=0.102p ps=0
 * Timing bitline
 * ============================================================================
 
-XPC tbl pre_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.170p ad=0.170p ps=1.68u pd=1.68u
+* holds tbl within a few mV while both ports conduct
+XPC tbl pre_b vdd vdd sg13_lv_pmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
 
 * Ct sets the window, and so the step per count, with the two ports and
-* the trip point; the ports' drains and the detector add about a third.
-XCT tbl vss cap_cmim w=2.9u l=2.9u
+* the trip point; the detector's gates and the ports' drains add about as
+* much again.
+XCT tbl vss cap_cmim w=2.6u l=2.6u
 
 * two ports, about 10 um each line
 Cw_tbl  tbl  vss 2f
