@@ -35,7 +35,7 @@ xrn     rn  q   vvss vss sg13_lv_nmos w=0.50u l=0.13u ad=0.085p as=0.170p pd=0.8
 * read access device and row switch
 * The long device's gate sits at the tracking level all the time and the
 * row is selected by a short switch on its drain. A pulsed 8 um gate forms
-* and loses about 8 fC of channel each cycle, more than a count, over a
+* and loses about 8 fC of channel each cycle, near a count's charge, over a
 * transit time longer than the window, so the bitline would carry charge
 * that no model agrees on. The switch's own charge is under 0.5 fC.
 * Two 0.25 um fingers with the drain shared between them; the half cell is
