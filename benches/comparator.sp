@@ -88,10 +88,6 @@ vrep8   rep8_s   0 pwl(0 0 {trep(8)} 0 {trep(8)+0.5n} {vdd})
 vrep9   rep9_s   0 pwl(0 0 {trep(9)} 0 {trep(9)+0.5n} {vdd})
 vrep10  rep10_s  0 pwl(0 0 {trep(10)} 0 {trep(10)+0.5n} {vdd})
 vrep11  rep11_s  0 pwl(0 0 {trep(11)} 0 {trep(11)+0.5n} {vdd})
-vrep12  rep12_s  0 pwl(0 0 {trep(12)} 0 {trep(12)+0.5n} {vdd})
-vrep13  rep13_s  0 pwl(0 0 {trep(13)} 0 {trep(13)+0.5n} {vdd})
-vrep14  rep14_s  0 pwl(0 0 {trep(14)} 0 {trep(14)+0.5n} {vdd})
-vrep15  rep15_s  0 pwl(0 0 {trep(15)} 0 {trep(15)+0.5n} {vdd})
 xbmask0  mask0  mask0_s  vbench 0 sg13g2_buf_1
 xbmask1  mask1  mask1_s  vbench 0 sg13g2_buf_1
 xbmask2  mask2  mask2_s  vbench 0 sg13g2_buf_1
@@ -120,16 +116,12 @@ xbrep8   rep8   rep8_s   vbench 0 sg13g2_buf_1
 xbrep9   rep9   rep9_s   vbench 0 sg13g2_buf_1
 xbrep10  rep10  rep10_s  vbench 0 sg13g2_buf_1
 xbrep11  rep11  rep11_s  vbench 0 sg13g2_buf_1
-xbrep12  rep12  rep12_s  vbench 0 sg13g2_buf_1
-xbrep13  rep13  rep13_s  vbench 0 sg13g2_buf_1
-xbrep14  rep14  rep14_s  vbench 0 sg13g2_buf_1
-xbrep15  rep15  rep15_s  vbench 0 sg13g2_buf_1
 
 xcore clk vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss wsel0 wsel1
 + wsel2 wsel3 wsel4 wsel5 wsel6 wsel7 wsel8 wsel9 wsel10 wsel11 wsel12 wsel13 wsel14
 + wsel15 wbit mask0 mask1 mask2 mask3 mask4 mask5 mask6 mask7 mask8 mask9 mask10 mask11
 + mask12 mask13 mask14 mask15 rep0 rep1 rep2 rep3 rep4 rep5 rep6 rep7 rep8 rep9 rep10
-+ rep11 rep12 rep13 rep14 rep15 vss vss vss vss vss vss vss vss vss vss vss vss trim10
++ rep11 vss vss vss vss vss vss vss vss vss vss vss vss trim10
 + dec vfb vdd vss algaro_core
 xbdec  dec_o  dec   vbench 0 sg13g2_buf_1
 

@@ -264,7 +264,80 @@ enabled weight-0 row, whose read stack has its middle node floating,
 releases is not yet measured; the decide bench's decisions, which enable
 weight-0 rows, were all right at tt (mismatch draw 1).
 
-17. Open items found on the way
+17. Calibration search stuck between disjoint row sets
+=====================================================
+
+Seen: tests/test_search.py, first cut of the new search, a sign-tracking
+walk of one code a decision over sixteen rotating row sets. With rows 0 to
+7 of the main column 4 mV apart from rows 8 to 15, the final code missed the
+mean by 1.3 to 2.0 mV at K = 4, 7 and 8.
+
+Cause: a one-bit decision at one code says only on which side of the code
+each set's own trip lies. Where the sets' trips are spread wider than the
+walk's step, every code between them gives the same pattern of decisions,
+so the walk stays wherever it enters that band and its mean is not the
+sets' mean.
+
+Fix: one fine search for every row set of a partition in which each row
+counts equally (sets of K rows every gcd(K, 16) rows), each a binary walk
+with walk-back, and the mean of the sets' results. The gradient and random
+row cases of tests/test_search.py land within 1.5 and 3 codes.
+
+18. Calibration landed at mid-scale across the trim's gap
+=========================================================
+
+Seen: decide bench, tt, K = 8, nominal devices, signoff sim, first circuit's
+trim with the new search: threshold_error_counts -0.130 against -0.129 at
+mid-scale. Replaying the bench's decisions showed every fine walk dithering
+between codes 1023 and 1024.
+
+Cause: the trim's lower segments covered 0.82 to 0.85 of the step above in
+the periodic state, so the trip lay in the 6 mV gap between 1023 and 1024,
+and the mean of the two rounded to 1024.
+
+Fix: the trim resized for a coverage of 1.22 to 1.26 (comparator bench). The
+search keeps each fine walk inside one fine segment and picks the segment by
+successive approximation with its trials at fine value 2, because across a
+segment boundary of an overlapping trim the code number is no measure of
+the offset: averaging code numbers across code 1024 lands up to 38 codes
+away.
+
+19. Loose tolerances moved the bitlines by millivolts
+=====================================================
+
+Seen: decide bench, tt, K = 8, nominal, signoff sim, first circuit's read
+path. Against reltol 1e-4 and gear at a 0.5 ns step (count step 38.7 mV,
+untrimmed error -0.129 count, 18.2 s a cycle), reltol 1e-3 with trapezoidal
+integration ran 2.7 times faster but gave a count step of 56.4 mV, an
+untrimmed error of -0.39 or +0.27 count, and main minus replica during
+calibration of -2.9 to +0.2 mV where the tight run gives 0.0 mV. reltol
+1e-3 with gear stopped on 'timestep too small' at 920 ns, and trapezoidal
+with a 1 ns step at 357 ns.
+
+Cause: the first circuit's count step rested on the long access device's
+channel charge, which a pulsed word line moves in a fraction of a
+nanosecond (design review, F2), so the step and the bitline levels follow
+the integrator's error on those edges.
+
+Fix: none in the tolerances. The settings stay at reltol 1e-4, gear and a
+0.5 ns step until a read path without that charge is measured against them.
+
+20. Trim memory of past decisions
+=================================
+
+Seen: comparator bench, fs_cold, K = 12 (input level 0.527 V): the flip
+point of code 1024 moved between -2.0 and +1.3 mV with the number of
+decisions made at each level, and 10 cycles at +-20 mV left a 0.4 mV
+difference 23 cycles later. In the decide bench at tt the first decision of
+each new fine search, right after a jump of the code, disagreed with the
+decisions after it.
+
+Cause: the divider nodes behind the trim's series capacitors and the bottom
+plates of unselected bits float, held only by leakage, so their charge
+follows the history of decisions and codes. The memory disappears with the
+trim replaced by fixed capacitors.
+
+21. Open items found on the way
 ===============================
 
 - Energy: the decide bench at tt, K = 8, mismatch draw 1, gives 1.19 pJ a

@@ -43,12 +43,8 @@ def core():
     out.append("""
 * clock phases and timing
 xphase  clk trip pre_b eval strobe wp vdd vss phase_gen
-* The timing line carries eight access gates, so four drivers share it.
-xtwl0   vdd vdd vdd eval trwl vrwl vdd vss rwl_driver
-xtwl1   vdd vdd vdd eval trwl vrwl vdd vss rwl_driver
-xtwl2   vdd vdd vdd eval trwl vrwl vdd vss rwl_driver
-xtwl3   vdd vdd vdd eval trwl vrwl vdd vss rwl_driver
-xtiming trwl pre_b trip vdd vss timing_replica
+xtwl    vdd eval trwl vrwl vdd vss rwl_gate
+xtiming trwl vrwl pre_b trip vdd vss timing_replica
 
 * bitline precharge and word-line level
 xprem   pre_b rbl_m vdd precharge
@@ -61,19 +57,19 @@ xbias   vrwl vdd vss rwl_bias
     out.append("\n* replica word lines, rows 0 to K-1; rows 12 to 15 are never read and")
     out.append("* their word lines are tied low")
     for r in range(REP_ROWS):
-        out.append(f"xwlr{r:<2} vss rep{r} vss eval rwlr{r} vrwl vdd vss rwl_driver")
+        out.append(f"xwlr{r:<2} rep{r} eval rwlr{r} vrwl vdd vss rwl_gate")
     out.append("""
 * half device on the replica, an idle copy on the main bitline for equal load
-xwlh    vss half_en vss eval rwlh vrwl vdd vss rwl_driver
-xhalfr  rbl_r rwlh vvss_r vdd vss half_cell
-xhalfm  rbl_m vss vvss_m vdd vss half_cell
+xwlh    half_en eval rwlh vrwl vdd vss rwl_gate
+xhalfr  rbl_r rwlh vrwl vvss_r vdd vss half_cell
+xhalfm  rbl_m vss vrwl vvss_m vdd vss half_cell
 """)
     rowlines = bus("wwl") + bus("wwlb") + bus("fbl") + bus("inc")
     out.append("* columns, replica wbl held at 1")
-    out.append(wrap(["xmain", "wbl_m", "rbl_m", "vvss_m"] + bus("rwlm") + rowlines
+    out.append(wrap(["xmain", "wbl_m", "rbl_m", "vvss_m", "vrwl"] + bus("rwlm") + rowlines
                     + ["vdd", "vss", "algaro_column"]))
     replica_lines = bus("rwlr", REP_ROWS) + ["vss"] * (ROWS - REP_ROWS)
-    out.append(wrap(["xrep", "vdd", "rbl_r", "vvss_r"] + replica_lines + rowlines
+    out.append(wrap(["xrep", "vdd", "rbl_r", "vvss_r", "vrwl"] + replica_lines + rowlines
                     + ["vdd", "vss", "algaro_column"]))
     out.append("\n* row write drivers with write assist")
     out.append(wrap(["xwrite"] + bus("wsel") + ["wbit", "wp", "vfb"] + rowlines
