@@ -43,7 +43,7 @@ def core():
     out.append("""
 * clock phases and timing
 xphase  clk trip pre_b eval strobe wp vdd vss phase_gen
-xtwl    vdd eval trwl vrwl vdd vss rwl_gate
+xtwl    vdd eval trwl vdd vss rwl_gate
 xtiming trwl vrwl pre_b trip vdd vss timing_replica
 
 * bitline precharge and word-line level
@@ -53,14 +53,14 @@ xbias   vrwl vdd vss rwl_bias
 """)
     out.append("* main word lines, x after done, calibration mask before")
     for r in range(ROWS):
-        out.append(f"xwlm{r:<2} x{r} mask{r} sel eval rwlm{r} vrwl vdd vss rwl_driver")
+        out.append(f"xwlm{r:<2} x{r} mask{r} sel eval rwlm{r} vdd vss rwl_driver")
     out.append("\n* replica word lines, rows 0 to K-1; rows 12 to 15 are never read and")
     out.append("* their word lines are tied low")
     for r in range(REP_ROWS):
-        out.append(f"xwlr{r:<2} rep{r} eval rwlr{r} vrwl vdd vss rwl_gate")
+        out.append(f"xwlr{r:<2} rep{r} eval rwlr{r} vdd vss rwl_gate")
     out.append("""
 * half device on the replica, an idle copy on the main bitline for equal load
-xwlh    half_en eval rwlh vrwl vdd vss rwl_gate
+xwlh    half_en eval rwlh vdd vss rwl_gate
 xhalfr  rbl_r rwlh vrwl vvss_r vdd vss half_cell
 xhalfm  rbl_m vss vrwl vvss_m vdd vss half_cell
 """)
