@@ -233,11 +233,9 @@ def step_deck():
             "xprer   pre_b rbl_r vdd precharge",
             "",
             "* full-swing word lines, the calibration mask gated by eval",
-            "* The rows' switches need a full-swing gate, so kit AND gates stand in",
-            "* for the row drivers.",
-            "xwlt trwl eval vdd vdd 0 sg13g2_and2_1"]
+            "xwlt vdd eval trwl vdd 0 rwl_gate"]
     for r in rows:
-        out.append(f"xwl{r} rwlm{r} mask{r} eval vdd 0 sg13g2_and2_1")
+        out.append(f"xwl{r} mask{r} eval rwlm{r} vdd 0 rwl_gate")
     out += ["",
             "* columns, the replica idle with its wbl at 1; idle half cells on both",
             "xhalfm rbl_m 0 vrwl vvss_m vdd 0 half_cell",
