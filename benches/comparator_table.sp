@@ -22,10 +22,10 @@ vbench vbench 0     {vdd}
 * ============================================================================
 * Read path: counts K and K+1
 * ============================================================================
-* Rows 0 to K-1 of the main column and rows 0 to K of the replica column are
+* Rows 0 to K of the main column and rows 0 to K-1 of the replica column are
 * enabled together after both are written with ones, and both bitlines are
 * read in the second cycle, when the word-line level has seen a cycle of its
-* load. The replica has no half device enabled, so it stands for count K+1.
+* load. The replica rows stop at 12, so the main column holds count K+1.
 vss_s  vss    0     0
 vfb_s  vfbsrc 0     {vfb}
 rfb    vfbsrc vfb   10k
@@ -55,8 +55,8 @@ xbwsel15 wsel15 wr_s vbench 0 sg13g2_buf_1
 xbwbit   wbit   wr_s vbench 0 sg13g2_buf_1
 
 * main row r rises at 85 ns below K, replica row r up to K, others never
-.func trow(r) {r < kcode ? 85n : 1u}
-.func trep(r) {r < kcode + 1 ? 85n : 1u}
+.func trow(r) {r < kcode + 1 ? 85n : 1u}
+.func trep(r) {r < kcode ? 85n : 1u}
 vmask0  mask0_s  0 pwl(0 0 {trow(0)} 0 {trow(0)+0.5n} {vdd})
 vmask1  mask1_s  0 pwl(0 0 {trow(1)} 0 {trow(1)+0.5n} {vdd})
 vmask2  mask2_s  0 pwl(0 0 {trow(2)} 0 {trow(2)+0.5n} {vdd})
@@ -208,7 +208,7 @@ tran 1n 160n
 let vread = vddc/10
 meas tran vlow find v(xcore.rbl_m) when v(xcore.strobe)=$&vread rise=1 td=140n
 meas tran vhigh find v(xcore.rbl_r) when v(xcore.strobe)=$&vread rise=1 td=140n
-let countmv = 1000*(vlow - vhigh)
+let countmv = 1000*(vhigh - vlow)
 let level = (vlow + vhigh)/2
 let vddv = vddc
 set countset = "$&countmv"
