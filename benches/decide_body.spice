@@ -82,11 +82,13 @@ xbdec dec_o dec vbench 0 sg13g2_buf_1
 * ----------------------------------------------------------------------------
 * Coupling step on the main bitline
 * ----------------------------------------------------------------------------
-* Lands 1 ns after the falling edge, once precharge is off, and returns 3 ns
-* before the next rising edge. Code 256 is no step; full code range is
+* Lands 4 ns after the falling edge, once the precharge has released the
+* bitlines (2 to 3.5 ns over the corners), and returns 3 ns before the next
+* rising edge. Coupled into the floating line during evaluation, it adds to
+* the cells' charge as it would before. Code 256 is no step; full code range is
 * +/-0.6 V through 20 fF, about +/-70 mV on the bitline.
 
-vwin   win 0 pulse(0 1 {1.5*period+1n} 0.5n 0.5n {period/2-4.5n} {period})
+vwin   win 0 pulse(0 1 {1.5*period+4n} 0.5n 0.5n {period/2-7.5n} {period})
 bstep  stepdrv 0 v = v(win) * 0.6 * ((v(step8_a)*256 + v(step7_a)*128 + v(step6_a)*64
 + + v(step5_a)*32 + v(step4_a)*16 + v(step3_a)*8 + v(step2_a)*4 + v(step1_a)*2
 + + v(step0_a)) / {vdd} - 256) / 256
