@@ -10,16 +10,53 @@ Algaro noise bench: read-out noise referred to the bitline, .noise estimate
 *   precharge   kT/C of both bitlines
 *   comparator  input pair's drain noise windowed over its integration
 *               time, both sides
-* Cbl, the count step and the drain-node capacitance are design values.
+* Cbl, the timing line's capacitance and the drain-node capacitance come
+* from an ac run of the blocks on those nodes, and the trip swing from a dc
+* sweep of the timing line's detector. The count step is then
+* Ct * (vdd - vtrip) / (2 * Cbl), two timing ports standing for two cells.
+* It leaves out the charge that the cells move between the trip and the word
+* lines' fall, so it reads about a quarter below the step bench (18.0 mV
+* against 24.7 mV at tt); it sets only the window and the input level here.
 
-.param cbl      = 152f
-.param count    = 25m
-.param cdrain   = 25f
-.param vcm      = {vdd - 13*count}
-.csparam cbl    = {cbl}
-.csparam count  = {count}
-.csparam cdrain = {cdrain}
-.csparam vcm    = {vcm}
+.include ../cells/algaro_column.spice
+.csparam supply = {vdd}
+
+* ----------------------------------------------------------------------------
+* Capacitance of the read bitline, the timing line and a drain node
+* ----------------------------------------------------------------------------
+* Everything that sits on rbl_m in the core: the column with every row off,
+* its precharge device off, the idle half cell and the comparator's input.
+* 10 GOhm give the floating nodes an operating point; the ac source then
+* sees their capacitance.
+
+xcol    vdd blc vvssc vrwl
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ fbl fbl fbl fbl fbl fbl fbl fbl fbl fbl fbl fbl fbl fbl fbl fbl
++ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 algaro_column
+xpre    vdd blc vdd precharge
+xhalf   blc 0 vrwl vvssc vdd 0 half_cell
+xcmp    blc cmref 0 outm outr dm dr vdd 0 strongarm
+xtrim   dm dr 0 0 0 0 0 0 0 0 0 0 vdd vdd 0 trim_bank
+vcmref  cmref  0 {vdd - 0.3}
+rbl_dc  blc    vdd 10g
+iac_bl  0      blc dc 0 ac 1
+
+* a second comparator for its drain node, so the sources do not meet
+xcmpd   cmref cmref 0 outmd outrd dmd drd vdd 0 strongarm
+xtrimd  dmd drd 0 0 0 0 0 0 0 0 0 0 vdd vdd 0 trim_bank
+iac_dm  0      dmd dc 0 ac 1
+
+* The timing ports conduct, so their own nodes count in Ct; 100 kOhm hold
+* the line near its trip point against their current.
+xtime   vdd vrwl vdd trip vdd 0 timing_replica
+rtl_dc  xtime.tbl vdd 100k
+iac_tl  0      xtime.tbl dc 0 ac 1
+
+* detector alone, for its trip swing
+xdet    0 vrwl vdd tripd vdd 0 timing_replica
+vtbl    xdet.tbl 0 dc {vdd}
 
 * ----------------------------------------------------------------------------
 * One enabled cell at the tracking word-line level
@@ -30,8 +67,8 @@ vfb_s   vfbsrc 0 {vfb}
 rfb     vfbsrc fbl 10k
 xbias   vrwl vdd 0 rwl_bias
 * The write port is held open with wbl at vdd, so the operating point
-* holds weight 1 without a write.
-xcell   vdd rcell vrwl vdd 0 fbl vdd 0 vdd 0 st13t
+* holds weight 1 without a write; the row switch is on.
+xcell   vdd rcell vdd vrwl vdd 0 fbl vdd 0 vdd 0 st13t
 vrbl    rbl    0 {vdd - 0.2}
 vsense  rbl    rcell 0
 hcell   ncell  0 vsense 1
@@ -44,7 +81,7 @@ rnoise  nref   0 1k
 * Comparator input device, sized as in strongarm, at the count-13 level
 * ----------------------------------------------------------------------------
 
-vgate   gate   0 {vcm}
+vgate   gate   0 {vdd - 0.3}
 vdrain  drain  0 {vdd - 0.3}
 vdsense drain  dd 0
 xin     dd gate 0 0 sg13_lv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u
@@ -55,41 +92,66 @@ hin     nin    0 vdsense 1
 * ----------------------------------------------------------------------------
 
 rkt     nkt    0 1k
-ckt     nkt    0 {cbl}
+ckt     nkt    0 400f
 
 .control
+* capacitances at 10 MHz, each node on its own circuit
+ac lin 1 10meg 10meg
+let value = imag(1 / v(blc)) / (2 * pi * 10e6)
+set cbl = "$&value"
+let value = imag(1 / v(xtime.tbl)) / (2 * pi * 10e6)
+set ctim = "$&value"
+let value = imag(1 / v(dmd)) / (2 * pi * 10e6)
+set cdrain = "$&value"
+
+* trip swing of the timing line's detector
+let value = const.supply / 2
+set half = "$&value"
+let value = const.supply
+set top = "$&value"
+dc vtbl $top 0 -1m
+meas dc vtrip find v(xdet.tbl) when v(tripd) = $half
+set vtrip = "$&vtrip"
+
+* count step and the comparator's input level at count 13
+let value = $ctim * ($top - $vtrip) / (2 * $cbl)
+set count = "$&value"
+let value = $top - 13 * $count
+set vcm = "$&value"
+
 * operating points: cell current, input device current and gm
+alter vgate dc = $vcm
 op
 let value = i(vsense)
 set icell = "$&value"
 let value = i(vdsense)
 set iin = "$&value"
-let value = vcm + 1e-3
+let value = $vcm + 1e-3
 alter vgate dc = $&value
 op
 let value = i(vdsense)
 set ihigh = "$&value"
-let value = vcm - 1e-3
+let value = $vcm - 1e-3
 alter vgate dc = $&value
 op
 let value = ($ihigh - i(vdsense)) / 2e-3
 set gm = "$&value"
-alter vgate dc = $&vcm
+alter vgate dc = $vcm
 
 * cells: window |sin(pi f T)/(pi f)|^2 over Teval = count * Cbl / I
-let teval = count * cbl / $icell
+let teval = $count * $cbl / $icell
 set teval = "$&teval"
 noise v(ncell) vnoise dec 20 1k 100g
 setplot previous
 let f = frequency
 let window = (sin(pi * f * $teval) / (pi * f))^2
 let q2 = integ(onoise_spectrum^2 * window)
-let value = 25.5 * q2[length(q2) - 1] / $&const.cbl^2
+let value = 25.5 * q2[length(q2) - 1] / $cbl^2
 set cell_v2 = "$&value"
 
 * comparator: drain noise over the integration time, in which the drain
 * node falls by about 0.4 V; noise below 1 kHz counts as offset
-let tint = const.cdrain * 0.4 / $iin
+let tint = $cdrain * 0.4 / $iin
 set tint = "$&tint"
 noise v(nin) vnoise dec 20 1k 100g
 setplot previous
@@ -100,6 +162,7 @@ let value = 2 * q2[length(q2) - 1] / ($gm * $tint)^2
 set comparator_v2 = "$&value"
 
 * precharge: kT/C of both bitlines
+alter ckt = $cbl
 noise v(nkt) vnoise dec 20 1k 1t
 setplot previous
 let kt2 = integ(onoise_spectrum^2)
@@ -113,6 +176,10 @@ let comparator_mv = 1000 * sqrt($comparator_v2)
 let teval_ns = 1e9 * $teval
 let tint_ps = 1e12 * $tint
 let i_cell_ua = 1e6 * $icell
+let cbl_ff = 1e15 * $cbl
+let ct_ff = 1e15 * $ctim
+let cdrain_ff = 1e15 * $cdrain
+let count_mv = 1e3 * $count
 echo "vn_rms_mv = $&vn_rms_mv"
 echo "cells_mv = $&cells_mv"
 echo "precharge_mv = $&precharge_mv"
@@ -120,6 +187,10 @@ echo "comparator_mv = $&comparator_mv"
 echo "teval_ns = $&teval_ns"
 echo "i_cell_ua = $&i_cell_ua"
 echo "tint_ps = $&tint_ps"
+echo "cbl_ff = $&cbl_ff"
+echo "ct_ff = $&ct_ff"
+echo "cdrain_ff = $&cdrain_ff"
+echo "count_mv = $&count_mv"
 .endc
 
 .end

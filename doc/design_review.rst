@@ -131,8 +131,11 @@ cases that are still open stand in signoff/pending under the key given.
        mean, and a disjoint set can sit 0.06 count sigma away.
      - Nothing simulated. The decide bench runs only K = 4, 8 and 12, where
        the sets are disjoint blocks of four rows.
-     - open, review_rotation_average. A fine search per row set with the
-       mean code stored, checked by decide at K = 7.
+     - The search runs one fine search for every row set of a partition in
+       which each main row counts equally, at every K, and takes the mean
+       (tests/test_search.py, gradient and random row offsets at K = 4, 7,
+       8 and 12). The whole-circuit decide bench has not been run at K = 7
+       (review_rotation_average in signoff/pending).
    * - S2
      - The read access device's channel transit time, L^2/(mu Vov), against
        Teval/3. A device large enough for 2% sigma may not reach its DC
@@ -151,17 +154,21 @@ cases that are still open stand in signoff/pending under the key given.
        ngspice transients are noiseless, so threshold_error cannot show it.
      - Nothing simulated. The .noise estimate (noise bench) gives 0.92 mV
        rms at tt, 0.045 count of a 20 mV step for one decision.
-     - open, review_search_noise. A search that corrects in both directions
-       with about 15 votes a fine bit, and injected noise in the logic
-       bench.
+     - Closed in the logic. Each fine search walks back a wrong decision,
+       and eight samples (sixteen at odd K) are averaged. tests/test_search.py
+       injects 0.92 mV rms a decision and lands within 3 codes at K = 4, 7,
+       8 and 12. The logic bench of the logic step repeats this against the
+       model.
    * - S4
      - Calibrate at 1.32 V, decide at 1.08 V. The drain-capacitance trim
        scales with the input pair's overdrive, so a trim that nulled 8 mV
        leaves about 2 mV, 0.1 count.
      - Nothing simulated. Every bench calibrates and decides at one supply
        and temperature.
-     - open, review_trim_drift. A decide run that calibrates at one extreme
-       and decides at the other.
+     - The bench is built (benches/decide_drift.sp, `make drift`, 1.32 V
+       during calibration and 1.08 V after it). Its record is in
+       doc/drift.txt where it has been run; the temperature case is not
+       built (review_trim_drift in signoff/pending).
    * - S5
      - Write 1 to row 3, then 0 to row 4 the next cycle. A decoder output
        that settles after the write pulse opens at 2 ns overwrites row 3,
@@ -171,3 +178,166 @@ cases that are still open stand in signoff/pending under the key given.
      - not built yet. The logic flow's constraints keep the write outputs
        stable from before 2 ns to after 17 ns at both flow corners
        (flow_setup_slack in signoff/pending).
+
+3. Review of the first circuit
+==============================
+
+The first circuit was reviewed by reading its netlists, benches and
+waveforms and by short block runs. Findings F1 to F8 are kept below with
+what closed them and the run that covers them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - F1
+     - serious
+     - tt, K = 7 and 8: the calibration added up to 0.15 count. The trim's
+       lower segments covered 0.82 to 0.85 of the step above in the periodic
+       state, a 6.2 mV gap at code 1023/1024.
+     - Trim re-sized to 1.22 to 1.27 coverage; the comparator bench decides
+       every 40 ns at the column's own levels and sweeps every segment
+       boundary; the search keeps its fine walks inside one fine segment.
+     - comparator (trim_coverage, trim_coverage_coarse, trim_step_counts,
+       trim_range_counts); tests/test_search.py against the measured code
+       table; decide
+   * - F2
+     - serious
+     - tt, K = 8: both bitlines 150 mV above vdd as the pulsed 8 um access
+       gates formed their channels; about half the window and 20 mV a row of
+       the step came from that charge.
+     - The long device's gate sits on vrwl all the time and a short row
+       switch selects the row; precharge is held 2 to 3 ns past the word
+       lines' rise.
+     - drivers (bitline_peak, timing_bitline_peak, precharge_hold),
+       read_models (read_model_step_spread), step
+   * - F3
+     - serious
+     - ss_cold, K = 12: the word-line level sagged 50 to 100 mV under the
+       rows' load and read_current_sigma at the loaded level reached 0.020
+       to 0.028.
+     - The level drives only static gates; a regulated bias (OTA and pass
+       device on a threshold-referenced current, 10 pF) holds it; cellread
+       reads one cell over a driven window under a column's gate load.
+     - drivers (wordline_level_movement), bias_stability, bias_startup,
+       cellread
+   * - F4
+     - serious
+     - tt, K = 12: 1.41 pJ a decision against 1.0 pJ.
+     - Comparator and trim smaller (0.109 pJ), full-swing word lines on a
+       0.3 um switch gate, two timing ports. Not met yet.
+     - decide (energy), doc/energy.rst
+   * - F5
+     - serious
+     - ss_cold: the comparator bench's inputs were typed for 25 mV a count
+       where the column gave 37 to 49 mV; a code set at 1.32 V kept 74 % of
+       its correction at 1.08 V.
+     - The comparator bench takes its levels from its own read-path stage. A
+       code set at 1.32 V now keeps 88 % of its correction at 1.08 V
+       (comparator bench, tt process). The drift bench records the whole
+       circuit.
+     - comparator; make drift
+   * - F6
+     - serious
+     - CI took 64.7 minutes on 8 cores and about 520 CPU-minutes.
+     - Fewer devices (kit inverters at the logic's outputs, no drivers on
+       replica rows 12 to 15, gate-only drivers); looser tolerances were
+       measured against the tight setting and kept out (design notes). Not
+       met.
+     - CI time in signoff/pending (bench_run_time)
+   * - F7
+     - serious
+     - ss_cold: the function bench stopped on 'timestep too small' at the
+       bias's triode current source.
+     - The bias has a threshold-referenced current with its mirrors in
+       saturation down to 1.08 V; the source is gone.
+     - function at ss_cold
+   * - F8
+     - minor
+     - Decks included the kit's cells by a fixed path; the noise bench used
+       typed Cbl, count step and drain capacitance.
+     - The decks leave the kit's cells to signoff. The noise bench is not
+       reworked yet.
+     - every deck; noise (signoff/pending)
+
+4. Review of the changed plan
+=============================
+
+The changes of the corners step (static-gate read port, regulated level,
+the new search, the re-sized trim, no drivers on replica rows 12 to 15)
+were reviewed against the specification by a reviewer who had no part in
+them, with small ngspice studies and a model of the search. The findings
+are kept below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix or reason
+     - Covered by
+   * - V1
+     - serious
+     - A row switch closing onto a drain that the long device holds at 0 V
+       takes 3.3 to 4.4 fC from the floating line in 0.5 ns; with eight
+       timing ports on 38 fF the timing line trips 0.13 ns after the word
+       line at sf_hot.
+     - Precharge is held past the word lines' rise, so that charge comes
+       from the supply. Two timing ports on a re-sized Ct give 3.3 to
+       6.1 ns over the corners.
+     - drivers (evaluation_time, precharge_hold)
+   * - V2
+     - serious
+     - ff_hot: a row written to 0 late in the write pulse, enabled in the
+       next evaluation, takes up to 3.8 fC from the bitline through its
+       switch.
+     - The same precharge hold charges the drain from the supply before the
+       line floats.
+     - decide and function (weight-0 rows enabled after their write)
+   * - V3
+     - serious
+     - A coarse walk ending 32 codes or more from the mean, with fine walks
+       of 31 codes, left 0.07 to 0.09 count at 99.7 %.
+     - The coarse bits are set by successive approximation and each fine
+       search covers its whole fine segment.
+     - tests/test_search.py (rows and noise draws)
+   * - V4
+     - serious
+     - With 1.15 overlap, code numbers step back at segment boundaries;
+       averaging code numbers across code 1024 missed by up to 0.55 count
+       at K = 8.
+     - Fine searches and their mean stay inside one fine segment.
+     - tests/test_search.py (overlapping and measured tables)
+   * - V5
+     - serious
+     - decide at about 70 cycles and 6 to 18 s a cycle is 7 to 21
+       CPU-minutes, 200 to 610 for its 30 runs.
+     - Calibration cut to 22 to 28 cycles at K = 4, 8 and 12. Not met.
+     - bench_run_time in signoff/pending
+   * - V6
+     - serious
+     - A drain-capacitance trim set at one supply and temperature leaves up
+       to 0.3 count at the other.
+     - Measured on the comparator bench (88 % kept from 1.32 to 1.08 V) and
+       recorded by the drift bench; recalibration at a supply or
+       temperature change is left to the system.
+     - make drift; review_trim_drift in signoff/pending
+   * - V7
+     - minor
+     - Start-up of the level takes microseconds.
+     - The bias settles in 4 to 6 us after a 1 us supply ramp; reset must
+       be released after that.
+     - bias_startup
+   * - V8
+     - minor
+     - Done at odd K depends on writing all rows in one cycle.
+     - The calibration writes all rows of both columns in one cycle; done
+       comes 72 cycles after reset at odd K.
+     - tests/test_search.py (done within 100 cycles)
