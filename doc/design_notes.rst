@@ -337,32 +337,100 @@ plates of unselected bits float, held only by leakage, so their charge
 follows the history of decisions and codes. The memory disappears with the
 trim replaced by fixed capacitors.
 
-21. Open items found on the way
+Fix: reset devices on the divider nodes and the unselected plates (see the
+trim bank) are the step in progress; until they land, the fs_cold
+comparator rows stand in signoff/pending.
+
+21. Pulsed long access gate: charge that no model agrees on
+===========================================================
+
+Seen: read-path study at tt, one 0.5 by 8 um access device pulsed to the
+word-line level on a floating 130 fF line. The turn-off dump was 25 mV a row
+with the quasi-static model, 15.5 mV with the non-quasi-static charge only
+and 10.8 mV with the device in eight sections; the window was 9.0, 9.7 and
+16.0 ns. Holding the precharge for 1 ns did not help, because the channel
+kept filling for 5 ns or more.
+
+Cause: the device's channel transit time, L^2/(mu Vov), is 5 to 15 ns, and it
+forms and loses about 8 fC a cycle, close to a count's charge. A device short
+enough to stay quasi-static at the same current sigma needs 1.2 to 2.4 pF
+bitlines.
+
+Fix: the long device's gate sits on vrwl all the time and a 0.3 um row
+switch on its drain selects the row; the precharge is held 2 to 3 ns past the
+word lines' rise, so the switch's charge and the drain's step come from the
+supply. The count step then agrees within 1.5 % between the three models
+(read_models bench); the window still differs by -27 % and +25 %, which
+moves no decision because the replica and the column share it.
+
+22. A weak precharge added a false count
+========================================
+
+Seen: drivers bench, tt: each enabled row left the bitline 8.2 mV lower at
+the precharge's release with the 0.5 um precharge device, 27.0 mV a count
+against 20.7 mV with an 8 um device on the same capacitors.
+
+Cause: during the hold the enabled rows' current flows through the
+precharge device, whose drop grows with the count.
+
+Fix: 8 um on each bitline and 2 um on the timing line.
+
+23. Decide bench's coupling step absorbed by the precharge hold
+===============================================================
+
+Seen: decide bench, tt, K = 8, nominal, signoff sim, after the read-path
+change: "the trimmed search never brackets the trip level". The main
+bitline sat at the same level at every step code.
+
+Cause: the bench-only coupling step landed 1 ns after the falling edge,
+while the precharge now holds the bitlines for 2 to 3.5 ns.
+
+Fix: the step lands 4 ns after the falling edge, after the release at every
+corner; coupled into the floating line during the window, it adds to the
+cells' charge as before.
+
+24. Comparator bench asked for a thirteenth replica row
+=======================================================
+
+Seen: comparator bench, tt, K = 12, after replica rows 12 to 15 lost their
+drivers: count_step_mv 0.0038, "count step not found".
+
+Cause: the read stage put count K+1 on the replica, rows 0 to K, and the
+replica's row 12 has no driver.
+
+Fix: the read stage puts count K+1 on the main column and count K on the
+replica.
+
+25. Timing line lifted by its precharge device's release
+========================================================
+
+Seen: drivers bench, ff_hot: the timing line peaked 10.4 mV above vdd
+(timing_bitline_peak, 5 mV row); with a 4 um precharge device it peaked at
+25.2 mV.
+
+Cause: the precharge device's gate rises as it releases the line and
+couples the line up through its gate-drain capacitance.
+
+Fix: none yet; the 2 um device stays and the ff_hot miss is listed. A
+half-size dummy device switched in antiphase would cancel the coupling.
+
+26. Open items found on the way
 ===============================
 
-- Energy: the decide bench at tt, K = 8, mismatch draw 1, gives 1.19 pJ a
-  decision against 1.0 pJ. The comparator (0.155 pJ a decision at tt,
-  comparator bench) and phase_gen (0.21 pJ a cycle) are above their shares
-  of the budget, and the comparator's kickback pulls both bitlines about
-  0.25 V down each decision (note 15), which the precharge then restores.
-- Run time: on one thread at tt the function bench took 10.0 minutes
-  (signoff sim, 55 cycles) and the decide bench 8.9 minutes a mismatch draw
-  (48 cycles), against budgets of 6 and 4.5 minutes. Each cycle costs about
-  11 s: about 260 time points at 4 Newton iterations each, on 1664 sg13_lv
-  transistors of which 372 are kit buffers on the bench's inputs and the
-  logic's outputs. Tried: a 1 ns step in place of 0.2 ns (note 7, undone
-  to 0.5 ns by note 13), trapezoidal integration (28 % fewer points, but
-  it did not cure note 13), the KLU solver (11 % less time). Not yet tried: gate-only drivers for the replica,
-  timing and half rows, which need no input select (about 8 % of the
-  transistors), and fewer read-back cycles in the function bench.
-- Convergence: the cause of the stops of note 13 is not found; the 0.5 ns
-  step that cures most of them costs about a third more time, and the
-  function bench at ss_cold still stops.
-- The read access device's channel transit time, L^2/(mu Vov), comes to
-  4.7 to 7.9 ns by hand calculation, above Teval/3 (design review, second table, case 2).
-- Idle rows leak about 3 nA each at ff_hot, small against a count over the
-  window but not yet budgeted.
-- CI time-outs: in the second run of .ci/run on a clean clone all five
-  function runs hit signoff's 20-minute limit, where the first run had
-  finished them in 9.5 to 15.1 minutes; the whole-circuit benches now have
-  30 minutes, signoff's largest, and no CI run has been made with it yet.
+- Energy: about 1.37 pJ a decision at tt, K = 12, by block (doc/energy.rst)
+  against 1.0 pJ. The cells run at 2.6 to 2.8 uA at tt on the regulated
+  level, so the bitline and timing capacitors, the precharge hold and the
+  phases carry more charge than the window needs.
+- Run time: a decide run takes 13.2 CPU-minutes at tt, K = 8 (52 cycles at
+  15.2 s a cycle) and a function run 16.8 minutes, against 5 and 6. Looser
+  tolerances are no way out on this circuit (note 19); the cycle count is
+  down by the calibration's 22 to 28 cycles against 18 before, so the cost a
+  cycle is what remains: 87 % of it is device evaluation.
+- Convergence: the whole-circuit decks keep gear at a 0.5 ns step with
+  rshunt (note 13). The bias's triode current source, the suspect of the
+  ss_cold stop, is gone.
+- Read-current sigma at ff_hot is 0.0213 of a count, with the level's own
+  mismatch (about 2.4 mV sigma at tt) in every sample.
+- Trim memory (note 20) and the timing line's lift at ff_hot (note 25).
+- Idle rows leak about 1 nA each at ff_hot (0.0005 count a row over the
+  window), not in the threshold-error budget table yet.
