@@ -15,6 +15,9 @@ EDGE = 0.5               # ns, bench source edges
 RELEASE = 50.0           # ns, reset release
 DONE_EDGE = 25           # first rising edge (t = 40 ns * n) after done at K = 8
 WRITES = [(0, 1), (1, 0), (2, 1), (3, 0), (4, 0), (5, 1), (6, 1), (7, 0), (3, 1)]
+# read back the eight written rows and row 8, which still holds the
+# calibration's 1
+READ_BACK = range(9)
 DECISIONS = 8
 
 # where both decks read the bitlines: before the comparator's kickback
@@ -37,7 +40,7 @@ def schedule():
     plan = []
     for row, value in WRITES:
         plan.append((1, row, value, [], None))
-    for row in range(16):
+    for row in READ_BACK:
         base = [r for r in ones if r != row][:K]
         plan.append((0, 0, 0, sorted(base + [row]), weights[row]))
     for i in range(DECISIONS):

@@ -9,6 +9,14 @@ identical replica column whose K enabled rows and one half-strength read port
 form the threshold. A power-up calibration trims the comparator against the
 replica, so the threshold follows the column's own read current.
 
+Each cell's read port is a long access device (0.5 by 8 um) whose gate sits
+on the regulated level vrwl all the time, selected by a short row switch on
+a full-swing word line. The bitlines are released 2 to 3 ns after the word
+lines rise and integrate the cells' current until a replica timing line of
+two such ports trips. The calibration sets the trim's coarse bits by
+successive approximation and averages one fine search per row set of a
+partition that weighs every main row equally.
+
 ## 1. Block diagram
 
 The blocks below are one SPICE subcircuit a file in cells/, and the logic is
@@ -24,7 +32,7 @@ rtl/algaro_ctrl.sv.
                |              | mask  | rep  | wsel,wbit | trim[10:0]
                v              v       |      v           |
          +--------------------------+ |  write_driver    |
-vrwl --> | 16 rwl_driver (x / mask) | |  (wwl, fbl, inc) |
+         | 16 rwl_driver (x / mask) | |  (wwl, fbl, inc) |
 rwl_bias +--------------------------+ |      |           |
    |                |                 v      v           |
    |     +---------------------+  +----------------------+
@@ -38,8 +46,8 @@ rwl_bias +--------------------------+ |      |           |
    |          | strongarm + trim_bank + sr_latch| <-- trim
    |          +---------------------------------+
    |                          | dec
-   +--> timing_replica --> strobe, end of evaluation
-        phase_gen, precharge (both bitlines, clk)
+   +--> vrwl to every long device; timing_replica (two ports) --> trip
+        phase_gen: precharge held past the word lines' rise, strobe
 ```
 
 ## 2. Ports
