@@ -337,9 +337,19 @@ plates of unselected bits float, held only by leakage, so their charge
 follows the history of decisions and codes. The memory disappears with the
 trim replaced by fixed capacitors.
 
-Fix: reset devices on the divider nodes and the unselected plates (see the
-trim bank) are the step in progress; until they land, the fs_cold
-comparator rows stand in signoff/pending.
+Tried: each unselected plate and the four divider nodes tied to vdd through
+strobe-gated PMOS devices during the comparator's reset, with a bench
+section that bisects code 1024 after four histories (three decisions at
++20 mV, at -20 mV, at a code 32 away and at a code 256 away). The memory
+fell to 0.009 to 0.028 mV at tt, ss_cold, sf_hot, fs_cold and ff_hot K = 4
+(7.4 mV with the present bank at fs_cold in the same bench), but the
+coverage of bit 10 fell to 0.96 to 1.00 and that of bit 5 to 0.96 at
+fs_cold, a 2.3 mV gap at code 1023/1024 at tt, and ff_hot K = 12 still
+stopped on 'timestep too small' at the input node after the strobe. The
+reset devices turn off only after the tail turns on, so the divider nodes
+are still held at the start of a decision. Not kept: the present bank stays,
+and its memory is left in signoff/pending. In the whole circuit at tt the
+calibration's walks settled cleanly on it (decide, code 987).
 
 21. Pulsed long access gate: charge that no model agrees on
 ===========================================================
