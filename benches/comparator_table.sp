@@ -202,9 +202,10 @@ set noaskquit
 * Stage 0: count step and input level
 * ============================================================================
 * Trapezoidal integration and 1 TOhm from every node to ground, as in the
-* step bench: with gear the core stopped on 'timestep too small' at fs_cold.
+* step bench: with gear the core stopped on 'timestep too small' at fs_cold,
+* and with a 1 ns step on node clk at ff_hot, K = 4.
 option method=trap rshunt=1e12
-tran 1n 160n
+tran 0.5n 160n
 let vread = vddc/10
 meas tran vlow find v(xcore.rbl_m) when v(xcore.strobe)=$&vread rise=1 td=140n
 meas tran vhigh find v(xcore.rbl_r) when v(xcore.strobe)=$&vread rise=1 td=140n
