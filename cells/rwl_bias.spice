@@ -124,7 +124,11 @@ XNA na  na  vss vss sg13_lv_nmos w=0.5u  l=4u as=0.17p  ad=0.17p  ps=1.68u pd=1.
 * start-up
 * su stays high until the reference runs and XSN holds it low. XSK then
 * lifts y, which turns on XN2 and the resistor branch.
-XSP su  vss vdd vdd sg13_lv_pmos w=0.15u l=40u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* XSP is two devices in series because XSN's gate sits at only 0.12 to
+* 0.26 V. With one, su settled 0.15 V above y at ss_cold, so XSK stayed on
+* and fed y beside the reference.
+XSP1 sp  vss vdd vdd sg13_lv_pmos w=0.15u l=40u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XSP2 su  vss sp  vdd sg13_lv_pmos w=0.15u l=40u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XSN su  x   vss vss sg13_lv_nmos w=2u    l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XSK vdd su  y   vss sg13_lv_nmos w=0.3u  l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
