@@ -424,7 +424,28 @@ couples the line up through its gate-drain capacitance.
 Fix: none yet; the 2 um device stays and the ff_hot miss is listed. A
 half-size dummy device switched in antiphase would cancel the coupling.
 
-26. Open items found on the way
+26. Read-current sigma over the limit at ff_hot
+===============================================
+
+Seen: cellread, 30 draws, after the regulated level and the static-gate port
+were merged: read_current_sigma 0.0213 of a count at ff_hot (0.0170 to
+0.0191 at the other corners).
+
+Cause: every sample redraws the level's own mismatch, about 3.1 mV sigma at
+tt in a 200-draw run of the bias alone with one group of devices mismatched
+at a time: the reference device 2.05 mV (its gate sits only 0.12 V above
+ground at ff_hot), the PMOS mirror 1.44 mV, the OTA's input pair 1.26 mV,
+its load 1.09 mV, the stack 1.07 mV, the resistor 0.98 mV.
+
+Fix: the reference device is a 3 by 3 grid of 2 by 4 um devices, the
+resistor 80 sections, the OTA's input pair 24 by 4 um, and the start-up
+pull-up two devices in series so the start-up branch stays off. The level's
+sigma is about 2.2 mV, and read_current_sigma reads 0.0138 to 0.0154 over
+the five corners; start-up takes up to 6.7 us (ff_hot). A larger OTA load
+brought the loaded overshoot to 25 to 30 % and two parallel stacks to 27 %,
+so both stay as they were.
+
+27. Open items found on the way
 ===============================
 
 - Energy: about 1.37 pJ a decision at tt, K = 12, by block (doc/energy.rst)
@@ -439,8 +460,6 @@ half-size dummy device switched in antiphase would cancel the coupling.
 - Convergence: the whole-circuit decks keep gear at a 0.5 ns step with
   rshunt (note 13). The bias's triode current source, the suspect of the
   ss_cold stop, is gone.
-- Read-current sigma at ff_hot is 0.0213 of a count, with the level's own
-  mismatch (about 2.4 mV sigma at tt) in every sample.
 - Trim memory (note 20) and the timing line's lift at ff_hot (note 25).
 - Idle rows leak about 1 nA each at ff_hot (0.0005 count a row over the
   window), not in the threshold-error budget table yet.

@@ -1,0 +1,71 @@
+=====================================
+Algaro threshold-error budget
+=====================================
+
+1. Contributors
+===============
+
+The threshold error after calibration is the distance, in counts, of the
+decision threshold from K + 0.5 on the main rows that decide. The table
+below takes each contributor from its own short run at tt and at the worst
+corner met so far, all on the schematic. The systematic terms add linearly
+and the random ones as a root sum of squares at 3 sigma, as the plan's
+budget does.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 22 22 30
+
+   * - Contributor
+     - tt
+     - Worst corner
+     - Run
+   * - Trim quantisation, half a step
+     - +-0.009 count (0.45 mV step on 24 mV)
+     - +-0.012 count (ff_hot, K = 4, 0.69 mV step)
+     - comparator bench, trim_step_counts
+   * - Trim gaps at segment boundaries
+     - none: coverage 1.27 and 1.06
+     - none: coverage 1.25 and 1.06 or more at every corner run
+     - comparator bench, trim_coverage and trim_coverage_coarse
+   * - The search against the measured code table, targets at every
+       segment boundary
+     - 0.25 mV, 0.005 count
+     - not run at other corners
+     - tests/test_search.py, test_measured_table_every_boundary
+   * - Row sets of the calibration against the deciding rows, cell sigma
+       1.2 % of a 40 mV count, with noise
+     - 1.3 mV worst of 45 draws, 0.027 count at 48 mV
+     - not run at other corners
+     - tests/test_search.py, rows and noise draws on the measured table
+   * - Noise in the search, 0.92 mV rms a decision
+     - within 3 codes (0.9 mV) over 12 seeds at K = 4, 7, 8 and 12
+     - noise bench: 0.93 mV at tt
+     - tests/test_search.py, test_noise_is_averaged; noise bench
+   * - Half device against a mean cell
+     - 0.505 to 0.513 of a full port's charge over the five corners, up to
+       0.013 count
+     - same
+     - a single-port study run for the plan's review
+   * - Leakage of idle rows
+     - under 0.0005 count a row over the window at ff_hot, 1.32 V
+     - same
+     - a single-port study run for the plan's review
+   * - Calibration against operation, nominal devices (half device on, x
+       in place of the mask, weight-0 rows written)
+     - +0.025 count (K = 8)
+     - +0.015 count (ss_cold, K = 12)
+     - decide bench, --samples 0
+   * - Supply moved after calibration, 1.32 V to 1.08 V
+     - comparator alone: 88 % of the correction kept, tt process
+     - whole circuit not recorded yet
+     - comparator bench at three supplies; make drift
+
+2. Reading the table
+====================
+
+With the nominal decide figures as the systematic part (0.015 to 0.025
+count) and the row-set and noise cases of the search tests as the random
+part (0.027 count worst of 45 draws), the budget leaves more than half of
+the 0.2 count limit. The supply and temperature moved after calibration are
+the part not yet measured on the whole circuit.
