@@ -445,7 +445,24 @@ the five corners; start-up takes up to 6.7 us (ff_hot). A larger OTA load
 brought the loaded overshoot to 25 to 30 % and two parallel stacks to 27 %,
 so both stay as they were.
 
-27. Open items found on the way
+27. No operating point in the decide bench at fs_cold
+=====================================================
+
+Seen: CI's signoff run, decide at fs_cold, all six runs: "Transient op
+failed, timestep too small" after gmin and source stepping, with NaN on
+the supplies. The function bench finds its operating point at fs_cold, and
+ss_cold K = 4 draw 2 stopped on 'timestep too small' at 908 ns.
+
+Cause: the bench clock starts low, so at t = 0 the precharge is off and
+both bitlines, the timing line and the coupling capacitors float; the
+drivers and step benches met the same and start their clocks high.
+
+Fix: a decide deck whose clock starts high (same edges from 40 ns on) got
+past the operating point at fs_cold, K = 8, both draws, run by hand; it is
+not yet in the decks, and the rows stand in signoff/pending until CI has run
+it. The ss_cold stop is not explained.
+
+28. Open items found on the way
 ===============================
 
 - Energy: about 1.37 pJ a decision at tt, K = 12, by block (doc/energy.rst)

@@ -50,8 +50,12 @@ bitline, 12 replica rows and the half cell) and 26 word lines.
    * - Total
      -
      - 1365
-     - against 1.0 pJ (specification); the decide bench's own figure is
-       in the README
+     - against 1.0 pJ (specification)
+
+The decide bench measures the whole supply over its eight decisions in CI's
+run: 0.84 pJ at K = 4, 1.07 to 1.09 pJ at K = 8 and 1.30 to 1.32 pJ at
+K = 12, two mismatch draws each, so the estimate by block reads about 4 %
+high at K = 12.
 
 2. Where the energy can go
 ==========================

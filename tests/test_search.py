@@ -59,6 +59,18 @@ def segmented_table(coverage):
     return table - table[1024]
 
 
+def draw_errors(bench, tmp_path, table, k, draws, count):
+    """Errors over `count` draws of row offsets (1.2 % of a 40 mV count a
+    cell) and targets in the middle half of the range, 0.92 mV rms noise."""
+    path = write_ints(tmp_path / "table.txt", table)
+    errors = []
+    for seed in range(count):
+        rows = write_ints(tmp_path / "rows.txt", draws.normal(0, 480, 16))
+        target = draws.uniform(table[512], table[1536])
+        errors.append(run(bench, path, target, k=k, noise_uv=920, seed=seed + 1, rows=rows)["error_uv"])
+    return errors
+
+
 def worst_error(bench, table_path, table, targets, **kwargs):
     errors = []
     for target in targets:
@@ -151,13 +163,7 @@ def test_measured_table_every_boundary(bench, tmp_path):
 @pytest.mark.parametrize("k", [4, 8, 12])
 def test_measured_table_with_rows_and_noise(bench, tmp_path, k):
     table = measured_table(CASES / "trim_table_tt.txt")
-    path = write_ints(tmp_path / "measured.txt", table)
-    draws = np.random.default_rng(200 + k)
-    errors = []
-    for seed in range(15):
-        rows = write_ints(tmp_path / "rows.txt", draws.normal(0, 480, 16))
-        target = draws.uniform(table[512], table[1536])
-        errors.append(run(bench, path, target, k=k, noise_uv=920, seed=seed + 1, rows=rows)["error_uv"])
+    errors = draw_errors(bench, tmp_path, table, k, np.random.default_rng(200 + k), 15)
     # 0.05 count of the 48 mV step that the table's run measured
     assert max(abs(e) for e in errors) <= 0.05 * 48000
 
@@ -202,16 +208,8 @@ def test_random_rows_weigh_equally(bench, tmp_path, k):
 
 @pytest.mark.parametrize("k", [4, 8, 12])
 def test_overlapping_trim_with_rows_and_noise(bench, tmp_path, k):
-    # 1.15 overlap, 1.2 % cell sigma and 0.92 mV noise on a 40 mV count, the
-    # target drawn anywhere in the middle half of the range
-    table = segmented_table(1.15)
-    path = write_ints(tmp_path / "overlap.txt", table)
-    draws = np.random.default_rng(100 + k)
-    errors = []
-    for seed in range(20):
-        rows = write_ints(tmp_path / "rows.txt", draws.normal(0, 480, 16))
-        target = draws.uniform(table[512], table[1536])
-        errors.append(run(bench, path, target, k=k, noise_uv=920, seed=seed + 1, rows=rows)["error_uv"])
+    # 1.15 overlap, on a 40 mV count
+    errors = draw_errors(bench, tmp_path, segmented_table(1.15), k, np.random.default_rng(100 + k), 20)
     assert max(abs(e) for e in errors) <= 0.05 * 40000
 
 

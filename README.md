@@ -69,40 +69,54 @@ The top level, `algaro` in cells/algaro.spice, has these ports.
 ## 3. Results
 
 The table gives each row of the specification at the typical corner (tt,
-1.2 V, 27 C), from schematic netlists with ngspice. No part is drawn yet, so
-no figure comes from an extracted layout. Each figure names the run that made
-it, `signoff sim signoff/algaro.toml BENCH --corner tt`. Rows that are not
-met, and the parts not built yet, are listed in signoff/pending.
+1.2 V, 27 C) and at its worst corner, from schematic netlists with ngspice in
+one run of CI on a clean clone (`signoff run signoff/algaro.toml`, the run
+of the commit that added this table). No part is drawn yet, so no figure
+comes from an extracted layout. Rows that are not met, and the parts not
+built yet, are listed in signoff/pending.
 
-| Row | Limit | tt figure | Run |
+| Row | Limit | tt | Worst corner |
 |---|---|---|---|
-| function_typical | 100 % | 100 % (CI): done high by 835 ns, 24 decisions right; at the first calibration strobe both bitlines 394 mV down, 0.001 mV apart | `function` |
-| function | 100 % at every corner | 100 % at tt, ff_hot, sf_hot, fs_cold; the ss_cold run stops on 'timestep too small' | `function`, in CI's `signoff run` |
-| threshold_error | within +-0.2 count at K = 4, 8, 12 | K = 4: 0.132, 0.019; K = 8: -0.025, 0.098; K = 12: 0.137, 0.126 count (two mismatch draws each; worst over all corners 0.172 at ff_hot, K = 4) | `decide`, in CI's `signoff run` |
-| calibration_done | at most 100 cycles | 18 cycles in every run | `decide`, in CI's `signoff run` |
-| threshold_error_untrimmed | reported | -0.121 to 0.102 count over all runs | `decide`, in CI's `signoff run` |
-| decisions | 100 % | 100 % in every run | `decide`, in CI's `signoff run` |
-| energy | at most 1.0 pJ | 0.95 pJ at K = 4, 1.19 pJ at K = 8, 1.41 pJ at K = 12, missed | `decide`, in CI's `signoff run` |
-| read_current_sigma | at most 0.02 of a count | 0.0120, 30 draws | `cellread` |
-| bitline_step | at least 20 mV | 45.1 mV | `step` |
-| readout_noise | at most 1.5 mV | 0.91 mV | `noise` |
-| readout_noise_stretch | at most 0.8 mV (stretch) | 0.91 mV, missed | `noise` |
-| hold_margin | at least 150 mV at 1.08 V | 430 mV, least of 30 draws | `hold` |
-| decisions_50mhz | 100 % at K = 12 (stretch) | no figure at tt: the trimmed search never brackets the trip; only ff_hot gives 100 % | `decide50`, in CI's `signoff run` |
-| evaluation_time | 3 to 8 ns | 6.50 ns | `drivers` |
-| trim_step | at most 0.8 mV, ff_hot, K = 4 | 0.46 mV at ff_hot (0.38 mV at tt, K = 8) | `comparator --corner ff_hot --at kcode=4` |
-| trim_range | at least 58 mV, ss_cold, K = 12 | 86.1 mV at ss_cold (116 mV at tt, K = 8) | `comparator --corner ss_cold --at kcode=12` |
-| model_bitline, logic_bench, logic_bench_checks, reset_test, flow_* , column_area | see the specification | not built yet | signoff/pending |
+| function_typical, function | 100 % | 100 % | 100 % at all five corners |
+| threshold_error | within +-0.2 count at K = 4, 8, 12 | -0.055 to +0.068 count | -0.055 to +0.069 over the 23 runs that ran; the six fs_cold runs find no operating point and ss_cold K = 4 draw 2 stops on 'timestep too small' (pending) |
+| threshold_error_untrimmed | reported | 0.10 to 0.71 count | 0.05 to 0.75 count, beyond the bench's +-1.4 count where not bracketed |
+| calibration_done | at most 100 cycles | 22 (K = 8), 28 (K = 4, 12) | the same in every run that ran |
+| decisions | 100 % | 100 % | 100 % in every run that ran |
+| energy | at most 1.0 pJ at tt | 0.84 / 1.07 to 1.09 / 1.30 to 1.32 pJ at K = 4 / 8 / 12, missed | tt only |
+| read_current_sigma | at most 0.02 of a count | 0.0138 | 0.0154 at ss_cold (30 draws a corner) |
+| bitline_step | at least 20 mV | 24.96 mV | 22.40 mV at ss_cold |
+| readout_noise | at most 1.5 mV | 0.93 mV | 1.20 mV at ff_hot (.noise estimate) |
+| readout_noise_stretch | at most 0.8 mV (stretch) | 0.93 mV, missed | 1.20 mV at ff_hot |
+| hold_margin | at least 150 mV at 1.08 V | 428 mV | 374 mV at ff_hot (least of 30 draws) |
+| decisions_50mhz | 100 % at K = 12 (stretch) | no figure | no figure at any corner (pending) |
+| model_bitline, logic_bench, logic_bench_checks, reset_test, flow_*, column_area | see the specification | not built yet | signoff/pending |
 
-Run times on one thread at tt (this machine), with the 1 ns step that
-the whole-circuit decks had before design note 13: function 10.0 minutes,
-decide 8.9 minutes a mismatch draw; step 2.3 minutes, drivers 1 minute,
-cellread and hold under 20 s for 30 draws. With the 0.5 ns step the decide
-deck took 12.8 minutes for draw 2 and the function deck 14.4 minutes at
-sf_hot, eight runs sharing the machine. Both whole-circuit benches are over
-their budgets of 6 and 4.5 minutes (design notes, open items). The whole of
-CI (.ci/run on a clean clone) took 72.6 minutes on 8 cores and 521
-CPU-minutes.
+The project's own rows from the same run are given below.
+
+| Row | Limit | tt | Worst corner |
+|---|---|---|---|
+| evaluation_time | 3 to 8 ns | 4.16 ns | 3.87 (sf_hot) to 5.05 ns (ff_hot) |
+| precharge_hold | at least 1.5 ns | 2.39 ns | 2.08 ns at ff_hot |
+| bitline_peak | at most 5 mV above vdd | 1.15 mV | 2.98 mV at ff_hot |
+| timing_bitline_peak | at most 5 mV above vdd | 3.05 mV | 10.48 mV at ff_hot, missed |
+| wordline_level_movement | at most 25 mV | 10.2 mV | 12.2 mV at ff_hot |
+| bitline_full_count | at least 0.7 V at 1.08 V | | 0.701 V at fs_cold |
+| bias_stability_loaded, _idle | at most 20 % overshoot | 8.8 %, 0 % | 15.2 % at ff_hot |
+| bias_startup_time | at most 10 us | 4.3 us | 6.7 us at ff_hot |
+| bias_current | at most 2 uA | 1.28 uA | 1.36 uA at ss_cold |
+| trim_step, trim_step_counts | at most 0.8 mV, 0.04 count, ff_hot K = 4 | | 0.69 mV, 0.025 count |
+| trim_range, trim_range_counts | at least 58 mV, 2 counts, ss_cold K = 12 | | 132.7 mV, 5.73 counts |
+| trim_coverage, trim_coverage_coarse | at least 1.15 and 1.0 | 1.264, 1.059 | 1.251 and 1.057 |
+| comparator_energy | at most 0.10 pJ at tt | 0.109 pJ, missed | tt only |
+| read_model_step_spread | at most 3 % | 1.54 % | tt only |
+
+The planted fault read_length (read access device at the kit's minimum
+length) fails read_current_sigma, as it must.
+
+CI (.ci/run on a clean clone with an empty HOME) took 72.3 minutes on 8
+cores and 516 CPU-minutes, against 45 minutes and 200 CPU-minutes. A decide
+run takes 14.7 CPU-minutes at tt, K = 8 and 17.4 at ss_cold, K = 12, a
+function run 16.8, one thread each with other runs sharing the machine.
 
 ## 4. Set-up
 
@@ -117,6 +131,14 @@ make test
 CI (.ci/run) installs what it uses, builds the d_cosim models, runs the tests,
 checks the generated netlists and runs `signoff run signoff/algaro.toml` whole.
 
+Two longer records run outside CI and write their results, misses included,
+into doc/ with the command that made them.
+
+| Target | Record |
+|---|---|
+| `make crossings` | each block's shortest bench at the crossing corners of benches/records.toml (slow and cold at 1.32 V, fast and hot at 1.08 V, passives opposite the transistors), in doc/crossings.txt |
+| `make drift` | the whole circuit calibrated at 1.32 V and deciding at 1.08 V (benches/decide_drift.sp), in doc/drift.txt |
+
 ## 5. Tools
 
 The project needs these tools on the machine.
@@ -127,7 +149,7 @@ The project needs these tools on the machine.
 | ngspice 45 with d_cosim | transistor benches with the logic co-simulated |
 | Icarus Verilog | d_cosim models of the logic and of the decide bench's search |
 | IHP SG13G2 kit under PDK_ROOT | sg13_lv devices, cap_cmim, sg13g2 standard cells |
-| Python 3 with numpy and pytest | netlist generators, the decide measurement and its tests |
+| Python 3 with numpy and pytest | netlist generators, the decide measurement, the trim table and their tests |
 
 Two limits of ngspice 45's d_cosim shape the logic's wrappers: its Icarus
 shim keeps a port in one 32-bit word and never returns on a wider one, so
@@ -143,8 +165,8 @@ The repository holds these folders.
 |---|---|
 | cells/ | one subcircuit a file; algaro_core.spice and algaro.spice are generated by scripts/gen_netlists.py |
 | rtl/ | algaro_ctrl.sv and its d_cosim wrapper |
-| benches/ | ngspice decks; function.sp and step.sp are generated by scripts/gen_benches.py |
-| scripts/ | generators and the decide bench's measurement |
+| benches/ | ngspice decks; function.sp and step.sp are generated by scripts/gen_benches.py; records.toml adds the crossing corners and the drift bench for the records outside CI |
+| scripts/ | generators, the decide bench's measurement and the trim code table |
 | signoff/ | the locked limits, the configuration and the pending list |
-| tests/ | pytest tests, with their inputs in tests/cases/ |
-| doc/ | the design review table and the design notes |
+| tests/ | pytest tests, the calibration search's bench in tests/logic/, planted faults in tests/faults/, inputs in tests/cases/ |
+| doc/ | the design review table, the design notes, the energy breakdown, the threshold-error budget and the records |
