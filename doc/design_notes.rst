@@ -462,7 +462,29 @@ past the operating point at fs_cold, K = 8, both draws, run by hand; it is
 not yet in the decks, and the rows stand in signoff/pending until CI has run
 it. The ss_cold stop is not explained.
 
-28. Open items found on the way
+28. Crossing corners: the window follows the bias's resistor
+============================================================
+
+Seen: ``make crossings`` (doc/crossings.txt), schematic. With the kit's
+resistors and capacitors at the corner opposite the transistors the window
+was 2.46 ns at ss_cold with fast passives and 11.7 ns at ff_hot with slow
+passives (3 to 8 ns), and count 16 sat at 0.604 V at ss_cold with fast
+passives (0.7 V). The timing line peaked 21.6 mV above vdd at ff_hot with
+slow passives. The comparator bench found no operating point in its read
+stage at ss_cold at 1.32 V and ran out of its 10 minutes at ss_cold with
+fast passives; fast and hot at 1.08 V and slow and cold at 1.32 V otherwise
+met their rows.
+
+Cause: the level's reference current is set by a gate voltage across an
+rhigh resistor, so the cells' current follows the resistor's corner as well
+as the transistors', while the window's capacitors follow the capacitor
+corner; the three move apart at the crossings.
+
+Fix: none yet. A reference that follows the access device alone (the
+stack's current from a transistor-only source) is the first thing to try;
+the misses are listed in signoff/pending.
+
+29. Open items found on the way
 ===============================
 
 - Energy: about 1.37 pJ a decision at tt, K = 12, by block (doc/energy.rst)
