@@ -166,9 +166,10 @@ cases that are still open stand in signoff/pending under the key given.
      - Nothing simulated. Every bench calibrates and decides at one supply
        and temperature.
      - The bench is built (benches/decide_drift.sp, `make drift`, 1.32 V
-       during calibration and 1.08 V after it). Its record is in
-       doc/drift.txt where it has been run; the temperature case is not
-       built (review_trim_drift in signoff/pending).
+       during calibration and 1.08 V after it). At K = 8 with nominal
+       devices it records -0.054 count at tt and -0.016 at ff_hot
+       (doc/drift.txt); the ss_cold run finds no operating point, and the
+       temperature case is not built (review_trim_drift in signoff/pending).
    * - S5
      - Write 1 to row 3, then 0 to row 4 the next cycle. A decoder output
        that settles after the write pulse opens at 2 ns overwrites row 3,
