@@ -10,7 +10,10 @@ Algaro cellread testbench: read current of one cell at the driven word-line leve
 * window over its 6 ns, taken to 1 ns past the window so that the switch's
 * own charge at the edges nets out.
 
-.option method=gear reltol=1e-4
+* 1 TOhm from every node to ground, as in the other benches that hold the
+* bias: without it one sf_hot draw stopped on 'timestep too small' at a node
+* of the level's resistor chain as the word lines rose (design notes)
+.option method=gear reltol=1e-4 rshunt=1e12
 
 * ============================================================================
 * Supplies and inputs

@@ -34,7 +34,10 @@ rfb     vfbsrc vfb 10k
 * Bench inputs through kit buffers
 * ----------------------------------------------------------------------------
 
-vclk  clk_s   0 pulse(0 {vdd} {period} 0.5n 0.5n {period/2-0.5n} {period})
+* The clock starts high, so the operating point is found with the bitlines in
+* precharge. Started low, the floating lines found no operating point at
+* fs_cold. The first rising edge is still at one period.
+vclk  clk_s   0 pulse({vdd} 0 {period/2} 0.5n 0.5n {period/2-0.5n} {period})
 vrst  rst_s   0 pwl(0 0 50n 0 50.5n {vdd})
 vk0   k0_s    0 {vdd*kb0}
 vk1   k1_s    0 {vdd*kb1}

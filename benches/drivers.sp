@@ -46,10 +46,10 @@ XBSL vsel vsel_src vbench 0 sg13g2_buf_1
 * The word lines are full-swing and gate only the rows' short switches. The
 * long devices' gates all sit on vrwl.
 
-XPG clk trip pre_b eval strobe wp vdd_pg 0 phase_gen
+XPG clk wen trip pre_b eval strobe wp vdd_pg 0 phase_gen
 XBI vrwl vdd_bias 0 rwl_bias
 XTD vdd_tr eval trwl vdd_tr 0 rwl_gate
-XTR trwl vrwl pre_b trip vdd_tr 0 timing_replica
+XTR trwl vrwl pre_b eval trip vdd_tr 0 timing_replica
 
 * ============================================================================
 * Bitlines with 8 and 9 enabled ports
@@ -57,10 +57,10 @@ XTR trwl vrwl pre_b trip vdd_tr 0 timing_replica
 * Every port holds weight 1. The ninth row of bitline b has its driver on
 * its own supply so that one word line's charge can be read.
 
-XPCA pre_b rbla vdd_pc precharge
-XPCB pre_b rblb vdd_pc precharge
-XCBA rbla 0 cap_cmim w=14.5u l=14.5u
-XCBB rblb 0 cap_cmim w=14.5u l=14.5u
+XPCA pre_b rbla vdd_pc 0 precharge
+XPCB pre_b rblb vdd_pc 0 precharge
+XCBA rbla 0 cap_cmim w=11u l=11u
+XCBB rblb 0 cap_cmim w=11u l=11u
 * 16 cells, about 80 um
 Cw_rbla rbla 0 18f
 Cw_rblb rblb 0 18f
@@ -270,7 +270,7 @@ Cw_rwlb15 rwlb15 0 3f
 * ============================================================================
 
 XWD wsel0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ wbit wp vfb
++ wbit wp wen vfb
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + wwlb0 wwlb1 wwlb2 wwlb3 wwlb4 wwlb5 wwlb6 wwlb7 wwlb8 wwlb9 wwlb10 wwlb11 wwlb12 wwlb13 wwlb14 wwlb15
 + fbl0 fbl1 fbl2 fbl3 fbl4 fbl5 fbl6 fbl7 fbl8 fbl9 fbl10 fbl11 fbl12 fbl13 fbl14 fbl15
@@ -368,8 +368,11 @@ meas tran t_evf  when v(eval)=$&half fall=1 td=200n
 meas tran t_rel  when v(pre_b)=$&half rise=1 td=200n
 meas tran t_trip when v(trip)=$&half rise=1 td=200n
 meas tran t_str  when v(strobe)=$&half rise=1 td=200n
-meas tran t_wpr  when v(wp)=$&half rise=1 td=200n
-meas tran t_wpf  when v(wp)=$&half fall=1 td=200n
+meas tran t_wpr  when v(wp)=$&half rise=1 td=120n
+meas tran t_wpf  when v(wp)=$&half fall=1 td=120n
+meas tran t_wclkr when v(clk)=$&half rise=1 td=120n
+meas tran t_wclkf when v(clk)=$&half fall=1 td=120n
+meas tran wp_idle max v(wp) from=200n to=240n
 meas tran t_strf when v(strobe)=$&half fall=1 td=200n
 meas tran vrwl_v   find v(vrwl) at=220n
 meas tran vrwl_min min v(vrwl) from=221n to=235n
@@ -382,9 +385,10 @@ meas tran vpre find v(rbla) at=220n
 let teval = (t_trip-t_rel)*1e9
 let wlon = (t_evf-t_evr)*1e9
 let sdel = (t_str-t_trip)*1e9
-let wps = (t_wpr-t_clkr)*1e9
-let wpe = (t_wpf-t_clkr)*1e9
-let wplead = (t_clkf-t_wpf)*1e9
+* the write pulse in the write cycle at 120 ns; none in the settled cycle
+let wps = (t_wpr-t_wclkr)*1e9
+let wpe = (t_wpf-t_wclkr)*1e9
+let wplead = (t_wclkf-t_wpf)*1e9
 let strend = (t_strf-t_clkr)*1e9
 let droop = (vrwl_v-vrwl_min)*1e3
 let vrwlpp = (vrwl_max-vrwl_min)*1e3
@@ -455,6 +459,7 @@ echo "strobe_after_rwl_off_ns = $&strobe_after_rwl"
 echo "wp_start_ns = $&wps"
 echo "wp_end_ns = $&wpe"
 echo "wp_end_lead_ns = $&wplead"
+echo "wp_idle_max_v = $&wp_idle"
 echo "strobe_end_ns = $&strend"
 echo "precharge_err_mv = $&preerr"
 echo "rwl_rise_ns = $&rwlr"

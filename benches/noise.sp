@@ -35,7 +35,7 @@ xcol    vdd blc vvssc vrwl
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + fbl fbl fbl fbl fbl fbl fbl fbl fbl fbl fbl fbl fbl fbl fbl fbl
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 algaro_column
-xpre    vdd blc vdd precharge
+xpre    vdd blc vdd 0 precharge
 xhalf   blc 0 vrwl vvssc vdd 0 half_cell
 xcmp    blc cmref 0 outm outr dm dr vdd 0 strongarm
 xtrim   dm dr 0 0 0 0 0 0 0 0 0 0 vdd vdd 0 trim_bank
@@ -50,12 +50,12 @@ iac_dm  0      dmd dc 0 ac 1
 
 * The timing ports conduct, so their own nodes count in Ct; 100 kOhm hold
 * the line near its trip point against their current.
-xtime   vdd vrwl vdd trip vdd 0 timing_replica
+xtime   vdd vrwl vdd vdd trip vdd 0 timing_replica
 rtl_dc  xtime.tbl vdd 100k
 iac_tl  0      xtime.tbl dc 0 ac 1
 
 * detector alone, for its trip swing
-xdet    0 vrwl vdd tripd vdd 0 timing_replica
+xdet    0 vrwl vdd vdd tripd vdd 0 timing_replica
 vtbl    xdet.tbl 0 dc {vdd}
 
 * ----------------------------------------------------------------------------

@@ -3,7 +3,7 @@ Algaro read-port model check: quasi-static, rfmode=1 and sectioned
 * read_models.sp  Read port under three device models
 * ----------------------------------------------------------------------------
 * Each model gets its own timing line (two ports) and two bitlines (8 and
-* 9 ports), all held in precharge 2.3 ns past the word-line rise as in the
+* 9 ports), all held in precharge 2.0 ns past the word-line rise as in the
 * column. The lines are read where each timing line crosses vdd/2.
 
 .option method=gear reltol=1e-4 rshunt=1e12
@@ -63,9 +63,9 @@ rgate_qs  vrwl vrwl_qs  1k
 rgate_rf  vrwl vrwl_rf  1k
 rgate_sec vrwl vrwl_sec 1k
 
-* word lines rise at 20 ns, precharge released 2.3 ns after they settle
+* word lines rise at 20 ns, precharge released 2.0 ns after they settle
 vwl wl_s 0 pwl(0 0 20n 0 20.1n {vdd})
-vpb pb_s 0 pwl(0 0 22.5n 0 22.6n {vdd})
+vpb pb_s 0 pwl(0 0 22.2n 0 22.3n {vdd})
 xbwl rwl wl_s vbench 0 sg13g2_buf_4
 xbpb pre_b pb_s vbench 0 sg13g2_buf_4
 
@@ -73,17 +73,17 @@ xbpb pre_b pb_s vbench 0 sg13g2_buf_4
 * Lines, quasi-static kit model
 * ============================================================================
 
-xpt_qs tbl_qs pre_b vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xct_qs tbl_qs 0 cap_cmim w=2.6u l=2.6u
+xpt_qs tbl_qs pre_b vdd vdd sg13_lv_pmos w=0.8u l=0.13u as=0.27p ad=0.27p ps=2.28u pd=2.28u
+xct_qs tbl_qs 0 cap_cmim w=1.75u l=1.75u
 cwt_qs tbl_qs 0 2f
 * trip detector's first inverter as the timing line's load
-xdn_qs td_qs tbl_qs 0   0   sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xdp_qs td_qs tbl_qs vdd vdd sg13_lv_pmos w=0.6u l=0.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xdn_qs td_qs tbl_qs 0   0   sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xdp_qs td_qs tbl_qs vdd vdd sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xt0_qs tbl_qs rwl vrwl_qs vdd port_qs
 xt1_qs tbl_qs rwl vrwl_qs vdd port_qs
 
-xpa_qs rbla_qs pre_b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=1.02p ad=0.68p ps=7.02u pd=4.68u
-xca_qs rbla_qs 0 cap_cmim w=14.5u l=14.5u
+xpa_qs rbla_qs pre_b vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=4 as=0.61p ad=0.41p ps=4.21u pd=2.81u
+xca_qs rbla_qs 0 cap_cmim w=11u l=11u
 cwa_qs rbla_qs 0 18f
 xa0_qs rbla_qs rwl vrwl_qs vdd port_qs
 xa1_qs rbla_qs rwl vrwl_qs vdd port_qs
@@ -94,8 +94,8 @@ xa5_qs rbla_qs rwl vrwl_qs vdd port_qs
 xa6_qs rbla_qs rwl vrwl_qs vdd port_qs
 xa7_qs rbla_qs rwl vrwl_qs vdd port_qs
 
-xpb_qs rblb_qs pre_b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=1.02p ad=0.68p ps=7.02u pd=4.68u
-xcb_qs rblb_qs 0 cap_cmim w=14.5u l=14.5u
+xpb_qs rblb_qs pre_b vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=4 as=0.61p ad=0.41p ps=4.21u pd=2.81u
+xcb_qs rblb_qs 0 cap_cmim w=11u l=11u
 cwb_qs rblb_qs 0 18f
 xb0_qs rblb_qs rwl vrwl_qs vdd port_qs
 xb1_qs rblb_qs rwl vrwl_qs vdd port_qs
@@ -111,17 +111,17 @@ xb8_qs rblb_qs rwl vrwl_qs vdd port_qs
 * Lines, kit model with rfmode=1
 * ============================================================================
 
-xpt_rf tbl_rf pre_b vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xct_rf tbl_rf 0 cap_cmim w=2.6u l=2.6u
+xpt_rf tbl_rf pre_b vdd vdd sg13_lv_pmos w=0.8u l=0.13u as=0.27p ad=0.27p ps=2.28u pd=2.28u
+xct_rf tbl_rf 0 cap_cmim w=1.75u l=1.75u
 cwt_rf tbl_rf 0 2f
 * trip detector's first inverter as the timing line's load
-xdn_rf td_rf tbl_rf 0   0   sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xdp_rf td_rf tbl_rf vdd vdd sg13_lv_pmos w=0.6u l=0.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xdn_rf td_rf tbl_rf 0   0   sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xdp_rf td_rf tbl_rf vdd vdd sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xt0_rf tbl_rf rwl vrwl_rf vdd port_rf
 xt1_rf tbl_rf rwl vrwl_rf vdd port_rf
 
-xpa_rf rbla_rf pre_b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=1.02p ad=0.68p ps=7.02u pd=4.68u
-xca_rf rbla_rf 0 cap_cmim w=14.5u l=14.5u
+xpa_rf rbla_rf pre_b vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=4 as=0.61p ad=0.41p ps=4.21u pd=2.81u
+xca_rf rbla_rf 0 cap_cmim w=11u l=11u
 cwa_rf rbla_rf 0 18f
 xa0_rf rbla_rf rwl vrwl_rf vdd port_rf
 xa1_rf rbla_rf rwl vrwl_rf vdd port_rf
@@ -132,8 +132,8 @@ xa5_rf rbla_rf rwl vrwl_rf vdd port_rf
 xa6_rf rbla_rf rwl vrwl_rf vdd port_rf
 xa7_rf rbla_rf rwl vrwl_rf vdd port_rf
 
-xpb_rf rblb_rf pre_b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=1.02p ad=0.68p ps=7.02u pd=4.68u
-xcb_rf rblb_rf 0 cap_cmim w=14.5u l=14.5u
+xpb_rf rblb_rf pre_b vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=4 as=0.61p ad=0.41p ps=4.21u pd=2.81u
+xcb_rf rblb_rf 0 cap_cmim w=11u l=11u
 cwb_rf rblb_rf 0 18f
 xb0_rf rblb_rf rwl vrwl_rf vdd port_rf
 xb1_rf rblb_rf rwl vrwl_rf vdd port_rf
@@ -149,17 +149,17 @@ xb8_rf rblb_rf rwl vrwl_rf vdd port_rf
 * Lines, long device in eight series sections
 * ============================================================================
 
-xpt_sec tbl_sec pre_b vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xct_sec tbl_sec 0 cap_cmim w=2.6u l=2.6u
+xpt_sec tbl_sec pre_b vdd vdd sg13_lv_pmos w=0.8u l=0.13u as=0.27p ad=0.27p ps=2.28u pd=2.28u
+xct_sec tbl_sec 0 cap_cmim w=1.75u l=1.75u
 cwt_sec tbl_sec 0 2f
 * trip detector's first inverter as the timing line's load
-xdn_sec td_sec tbl_sec 0   0   sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xdp_sec td_sec tbl_sec vdd vdd sg13_lv_pmos w=0.6u l=0.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xdn_sec td_sec tbl_sec 0   0   sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xdp_sec td_sec tbl_sec vdd vdd sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xt0_sec tbl_sec rwl vrwl_sec vdd port_sec
 xt1_sec tbl_sec rwl vrwl_sec vdd port_sec
 
-xpa_sec rbla_sec pre_b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=1.02p ad=0.68p ps=7.02u pd=4.68u
-xca_sec rbla_sec 0 cap_cmim w=14.5u l=14.5u
+xpa_sec rbla_sec pre_b vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=4 as=0.61p ad=0.41p ps=4.21u pd=2.81u
+xca_sec rbla_sec 0 cap_cmim w=11u l=11u
 cwa_sec rbla_sec 0 18f
 xa0_sec rbla_sec rwl vrwl_sec vdd port_sec
 xa1_sec rbla_sec rwl vrwl_sec vdd port_sec
@@ -170,8 +170,8 @@ xa5_sec rbla_sec rwl vrwl_sec vdd port_sec
 xa6_sec rbla_sec rwl vrwl_sec vdd port_sec
 xa7_sec rbla_sec rwl vrwl_sec vdd port_sec
 
-xpb_sec rblb_sec pre_b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=1.02p ad=0.68p ps=7.02u pd=4.68u
-xcb_sec rblb_sec 0 cap_cmim w=14.5u l=14.5u
+xpb_sec rblb_sec pre_b vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=4 as=0.61p ad=0.41p ps=4.21u pd=2.81u
+xcb_sec rblb_sec 0 cap_cmim w=11u l=11u
 cwb_sec rblb_sec 0 18f
 xb0_sec rblb_sec rwl vrwl_sec vdd port_sec
 xb1_sec rblb_sec rwl vrwl_sec vdd port_sec

@@ -28,11 +28,12 @@ xrow14 wbl rbl rwl14 vrwl wwl14 wwlb14 fbl14 inc14 vvss vdd vss st13t
 xrow15 wbl rbl rwl15 vrwl wwl15 wwlb15 fbl15 inc15 vvss vdd vss st13t
 
 * read bitline capacitor
-* About 0.32 pF of cap_cmim, about 0.4 pF on rbl with the wire, the drains,
-* the precharge device and the comparator input. With the timing replica's
-* Ct it gives about 25 mV a count at tt for cells at 1.8 uA; both
-* capacitors scale with the cell current to keep the window.
-xcbl    rbl vss cap_cmim w=14.5u l=14.5u
+* About 0.18 pF of cap_cmim, about 0.27 pF on rbl with the wire, the
+* drains, the precharge devices and the comparator input. With the timing
+* replica's Ct it gives about 24 mV a count at tt for cells at 1.6 uA. The
+* step follows the ratio of the two capacitors, the window their ratio to
+* the cell current.
+xcbl    rbl vss cap_cmim w=11u l=11u
 
 * wire estimates, 16 rows at a 5 um pitch plus 10 um to the capacitor
 Cw_rbl  rbl vss 18f

@@ -2,7 +2,7 @@
 * phase_gen.spice  Precharge, evaluate, strobe and write phases
 * ----------------------------------------------------------------------------
 
-.subckt phase_gen clk trip pre_b eval strobe wp vdd vss
+.subckt phase_gen clk wen trip pre_b eval strobe wp vdd vss
 
 * ============================================================================
 * Precharge
@@ -13,7 +13,7 @@
 * after the word lines rise. The rows' switches and the long devices'
 * drains settle on the supply, not on the floating bitlines.
 XHD1N hd1 clk vss vss sg13_lv_nmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XHD1P hd1 clk vdd vdd sg13_lv_pmos w=0.15u l=4u    as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XHD1P hd1 clk vdd vdd sg13_lv_pmos w=0.15u l=3.5u   as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XHD2N hd2 hd1 vss vss sg13_lv_nmos w=0.3u  l=0.5u  as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XHD2P hd2 hd1 vdd vdd sg13_lv_pmos w=0.3u  l=0.5u  as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
@@ -81,17 +81,21 @@ Cw_strobe strobe vss 4f
 
 * delayed clk, slow rising edge only
 * A 6 um NMOS pulls wd1 down slowly after clk rises, which sets the write
-* pulse start about 2 ns late. Its falling edge is fast.
-XWD1N wd1 clk vss vss sg13_lv_nmos w=0.15u l=6u    as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* pulse start about 2 ns late. Its falling edge is fast. Without a write
+* the foot stays off and wd1 stays high.
+XWD1N wd1  clk wd1f vss sg13_lv_nmos w=0.15u l=6u    as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XWD1E wd1f wen vss  vss sg13_lv_nmos w=0.3u  l=0.13u as=0.102p ad=0.051p ps=1.28u pd=0.64u
 XWD1P wd1 clk vdd vdd sg13_lv_pmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XWD2N wd2 wd1 vss vss sg13_lv_nmos w=0.3u  l=0.5u  as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XWD2P wd2 wd1 vdd vdd sg13_lv_pmos w=0.3u  l=0.5u  as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* and of clk and delayed clk
+* and of clk, delayed clk and the write enable
 XWP1 wpb clk vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XWP2 wpb wd2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XWP3 wpb wen vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XWN1 wpb clk wn1 vss sg13_lv_nmos w=0.5u l=0.13u as=0.085p ad=0.17p  ps=0.84u pd=1.68u
-XWN2 wn1 wd2 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p  ad=0.085p ps=1.68u pd=0.84u
+XWN2 wn1 wd2 wn2 vss sg13_lv_nmos w=0.5u l=0.13u as=0.085p ad=0.085p ps=0.84u pd=0.84u
+XWN3 wn2 wen vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p  ad=0.085p ps=1.68u pd=0.84u
 
 XWBN wp wpb vss vss sg13_lv_nmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u
 XWBP wp wpb vdd vdd sg13_lv_pmos w=1.5u  l=0.13u as=0.51p  ad=0.51p  ps=3.68u pd=3.68u

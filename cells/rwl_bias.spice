@@ -136,8 +136,8 @@ XSK vdd su  y   vss sg13_lv_nmos w=0.3u  l=1u as=0.102p ad=0.102p ps=1.28u pd=1.
 * Reference stack
 * ============================================================================
 
-* stack current, twice the reference
-XPS nref p1 vdd vdd sg13_lv_pmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* stack current, equal to the reference
+XPS nref p1 vdd vdd sg13_lv_pmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * eight series copies of the cell's read access device
 * Together they carry an eighth of a cell's current at the cell's gate

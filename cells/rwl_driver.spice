@@ -1,8 +1,9 @@
 * ----------------------------------------------------------------------------
 * rwl_driver.spice  Gated full-swing read word-line drivers
 * ----------------------------------------------------------------------------
-* The word line drives only the row switch of one cell (0.3 um), so a small
-* inverter gives a rise well under the precharge hold.
+* The word line drives only the row switch of one cell (0.3 um), so
+* minimum devices give a rise of about 0.2 ns, well under the precharge
+* hold.
 
 .subckt rwl_driver x mask sel eval rwl vdd vss
 
@@ -14,24 +15,24 @@ XSIN selb sel vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u 
 XSIP selb sel vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * x when sel = 1
-XTXN x sel  row vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.051p ps=1.28u pd=0.64u
-XTXP x selb row vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.051p ps=1.28u pd=0.64u
+XTXN x sel  row vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.64u
+XTXP x selb row vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.64u
 
 * mask when sel = 0
-XTMN mask selb row vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.051p ps=1.28u pd=0.64u
-XTMP mask sel  row vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.051p ps=1.28u pd=0.64u
+XTMN mask selb row vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.64u
+XTMP mask sel  row vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.64u
 
 * ============================================================================
 * Gate with eval and output
 * ============================================================================
 
 * small eval input, because eval fans out to every driver
-XNAP off  row  vdd vdd sg13_lv_pmos w=0.3u  l=0.13u as=0.102p ad=0.051p ps=1.28u pd=0.64u
+XNAP off  row  vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.64u
 XNBP off  eval vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.64u
 XNAN off  eval nst vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.64u pd=0.98u
-XNBN nst  row  vss vss sg13_lv_nmos w=0.3u  l=0.13u as=0.102p ad=0.051p ps=1.28u pd=0.64u
+XNBN nst  row  vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.64u
 
-XOP  rwl  off  vdd vdd sg13_lv_pmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XOP  rwl  off  vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XON  rwl  off  vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * driver to row, about 15 um
@@ -47,12 +48,12 @@ Cw_rwl rwl vss 3f
 
 .subckt rwl_gate en eval rwl vdd vss
 
-XNAP off  en   vdd vdd sg13_lv_pmos w=0.3u  l=0.13u as=0.102p ad=0.051p ps=1.28u pd=0.64u
+XNAP off  en   vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.64u
 XNBP off  eval vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.64u
 XNAN off  eval nst vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.64u pd=0.98u
-XNBN nst  en   vss vss sg13_lv_nmos w=0.3u  l=0.13u as=0.102p ad=0.051p ps=1.28u pd=0.64u
+XNBN nst  en   vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.64u
 
-XOP  rwl  off  vdd vdd sg13_lv_pmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XOP  rwl  off  vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XON  rwl  off  vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 Cw_rwl rwl vss 3f

@@ -40,7 +40,7 @@ Cw_inc  inc  vss 6f
 
 .subckt write_driver
 + wsel0 wsel1 wsel2 wsel3 wsel4 wsel5 wsel6 wsel7 wsel8 wsel9 wsel10 wsel11 wsel12 wsel13 wsel14 wsel15
-+ wbit wp vfb
++ wbit wp wen vfb
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + wwlb0 wwlb1 wwlb2 wwlb3 wwlb4 wwlb5 wwlb6 wwlb7 wwlb8 wwlb9 wwlb10 wwlb11 wwlb12 wwlb13 wwlb14 wwlb15
 + fbl0 fbl1 fbl2 fbl3 fbl4 fbl5 fbl6 fbl7 fbl8 fbl9 fbl10 fbl11 fbl12 fbl13 fbl14 fbl15
@@ -63,6 +63,66 @@ XROW12 wsel12 wp vfb wwl12 wwlb12 fbl12 inc12 vdd vss write_row
 XROW13 wsel13 wp vfb wwl13 wwlb13 fbl13 inc13 vdd vss write_row
 XROW14 wsel14 wp vfb wwl14 wwlb14 fbl14 inc14 vdd vss write_row
 XROW15 wsel15 wp vfb wwl15 wwlb15 fbl15 inc15 vdd vss write_row
+
+* ============================================================================
+* Write enable
+* ============================================================================
+* wen is high while any row is selected, so the phase generator fires the
+* write pulse only in a write cycle. It settles within 1 ns of the clock's
+* rise, well before the pulse starts.
+
+* rows 0 to 3
+XON0   wn0 wsel0 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XON1   wn0 wsel1 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XON2   wn0 wsel2 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XON3   wn0 wsel3 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XOP0   wp0a wsel0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XOP1   wp0b wsel1 wp0a vdd sg13_lv_pmos w=0.3u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XOP2   wp0c wsel2 wp0b vdd sg13_lv_pmos w=0.3u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XOP3   wn0 wsel3 wp0c vdd sg13_lv_pmos w=0.3u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+* rows 4 to 7
+XON4   wn1 wsel4 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XON5   wn1 wsel5 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XON6   wn1 wsel6 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XON7   wn1 wsel7 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XOP4   wp1a wsel4 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XOP5   wp1b wsel5 wp1a vdd sg13_lv_pmos w=0.3u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XOP6   wp1c wsel6 wp1b vdd sg13_lv_pmos w=0.3u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XOP7   wn1 wsel7 wp1c vdd sg13_lv_pmos w=0.3u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+* rows 8 to 11
+XON8   wn2 wsel8 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XON9   wn2 wsel9 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XON10  wn2 wsel10 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XON11  wn2 wsel11 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XOP8   wp2a wsel8 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XOP9   wp2b wsel9 wp2a vdd sg13_lv_pmos w=0.3u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XOP10  wp2c wsel10 wp2b vdd sg13_lv_pmos w=0.3u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XOP11  wn2 wsel11 wp2c vdd sg13_lv_pmos w=0.3u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+* rows 12 to 15
+XON12  wn3 wsel12 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XON13  wn3 wsel13 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XON14  wn3 wsel14 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XON15  wn3 wsel15 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XOP12  wp3a wsel12 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XOP13  wp3b wsel13 wp3a vdd sg13_lv_pmos w=0.3u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XOP14  wp3c wsel14 wp3b vdd sg13_lv_pmos w=0.3u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XOP15  wn3 wsel15 wp3c vdd sg13_lv_pmos w=0.3u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+* nand of the four groups
+XEN0   wen wn0 we1 vss sg13_lv_nmos w=0.3u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XEN1   we1 wn1 we2 vss sg13_lv_nmos w=0.3u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XEN2   we2 wn2 we3 vss sg13_lv_nmos w=0.3u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XEN3   we3 wn3 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XEP0   wen wn0 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XEP1   wen wn1 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XEP2   wen wn2 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XEP3   wen wn3 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+* to the phase generator, about 60 um
+Cw_wen wen vss 10f
 
 * write data
 XDAN wdb wbit vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u

@@ -421,8 +421,8 @@ Seen: drivers bench, ff_hot: the timing line peaked 10.4 mV above vdd
 Cause: the precharge device's gate rises as it releases the line and
 couples the line up through its gate-drain capacitance.
 
-Fix: none yet; the 2 um device stays and the ff_hot miss is listed. A
-half-size dummy device switched in antiphase would cancel the coupling.
+Fix: a half-size dummy PMOS with source and drain on the line, driven by a
+local inverter of pre_b, takes the charge back at the release (note 31).
 
 26. Read-current sigma over the limit at ff_hot
 ===============================================
@@ -457,11 +457,9 @@ Cause: the bench clock starts low, so at t = 0 the precharge is off and
 both bitlines, the timing line and the coupling capacitors float; the
 drivers and step benches met the same and start their clocks high.
 
-Fix: a decide deck whose clock starts high (same edges from 40 ns on) ran
-through at fs_cold, K = 8, both draws (signoff sim by hand): threshold
-error -0.008 and -0.005 count, 100 % right, done at 22 cycles. It is not yet
-in the decks, and the rows stand in signoff/pending until CI has run it. The
-ss_cold stop is not explained.
+Fix: the decide decks start the clock high (same edges from 40 ns on). At
+fs_cold, K = 8, both draws then ran through (signoff sim): threshold error
+-0.008 and -0.005 count, 100 % right, done at 22 cycles.
 
 28. Crossing corners: the window follows the bias's resistor
 ============================================================

@@ -229,11 +229,11 @@ def step_deck():
         out.append(f"xb{name} {name} {name}_s vbench 0 sg13g2_buf_1")
     out += ["",
             "* phases, word-line level, timing",
-            "xphase  clk trip pre_b eval strobe wp vdd 0 phase_gen",
+            "xphase  clk wen trip pre_b eval strobe wp vdd 0 phase_gen",
             "xbias   vrwl vdd 0 rwl_bias",
-            "xtiming trwl vrwl pre_b trip vdd 0 timing_replica",
-            "xprem   pre_b rbl_m vdd precharge",
-            "xprer   pre_b rbl_r vdd precharge",
+            "xtiming trwl vrwl pre_b eval trip vdd 0 timing_replica",
+            "xprem   pre_b rbl_m vdd 0 precharge",
+            "xprer   pre_b rbl_r vdd 0 precharge",
             "",
             "* full-swing word lines, the calibration mask gated by eval",
             "xwlt vdd eval trwl vdd 0 rwl_gate"]
@@ -247,7 +247,7 @@ def step_deck():
                 + row_lines + ["vdd", "0", "algaro_column"])
     out += wrap(["xrep", "vdd", "rbl_r", "vvss_r", "vrwl"] + ["0"] * 16
                 + row_lines + ["vdd", "0", "algaro_column"])
-    out += wrap(["xwrite"] + [f"wsel{r}" for r in rows] + ["wbit", "wp", "vfb"]
+    out += wrap(["xwrite"] + [f"wsel{r}" for r in rows] + ["wbit", "wp", "wen", "vfb"]
                 + row_lines + ["wbl_m", "vdd", "0", "write_driver"])
     out += ["",
             "* comparator, trim and latch as the bitlines' load",

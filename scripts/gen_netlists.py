@@ -42,13 +42,13 @@ def core():
     out.append(wrap([".subckt algaro_core"] + CORE_PORTS))
     out.append("""
 * clock phases and timing
-xphase  clk trip pre_b eval strobe wp vdd vss phase_gen
+xphase  clk wen trip pre_b eval strobe wp vdd vss phase_gen
 xtwl    vdd eval trwl vdd vss rwl_gate
-xtiming trwl vrwl pre_b trip vdd vss timing_replica
+xtiming trwl vrwl pre_b eval trip vdd vss timing_replica
 
 * bitline precharge and word-line level
-xprem   pre_b rbl_m vdd precharge
-xprer   pre_b rbl_r vdd precharge
+xprem   pre_b rbl_m vdd vss precharge
+xprer   pre_b rbl_r vdd vss precharge
 xbias   vrwl vdd vss rwl_bias
 """)
     out.append("* main word lines, x after done, calibration mask before")
@@ -72,7 +72,7 @@ xhalfm  rbl_m vss vrwl vvss_m vdd vss half_cell
     out.append(wrap(["xrep", "vdd", "rbl_r", "vvss_r", "vrwl"] + replica_lines + rowlines
                     + ["vdd", "vss", "algaro_column"]))
     out.append("\n* row write drivers with write assist")
-    out.append(wrap(["xwrite"] + bus("wsel") + ["wbit", "wp", "vfb"] + rowlines
+    out.append(wrap(["xwrite"] + bus("wsel") + ["wbit", "wp", "wen", "vfb"] + rowlines
                     + ["wbl_m", "vdd", "vss", "write_driver"]))
     out.append("""
 * comparator, trim and latch
