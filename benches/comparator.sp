@@ -242,10 +242,8 @@ reset
 * Trapezoidal integration and 1 TOhm shunts. The run stopped on 'timestep
 * too small' after code changes at tt without the shunts, and with gear in a
 * decision close to the flip point; trapezoidal gave the same flip points
-* within 0.03 mV where both ran. trtol=1 keeps the step short on the strobe
-* edge: with the default the run stopped there at ff_hot, K = 4 and 12, once
-* the drain nodes had less capacitance.
-option method=trap rshunt=1e12 trtol=1
+* within 0.03 mV where both ran.
+option method=trap rshunt=1e12
 
 * codes, and the code whose flip point predicts each: at mid-scale, across
 * the fine-to-mid boundary (1055, 1056), the mid-to-coarse one (1279, 1280)

@@ -239,8 +239,8 @@ reset
 * Trapezoidal integration and 1 TOhm shunts. The run stopped on 'timestep
 * too small' after code changes at tt without the shunts, and with gear in a
 * decision close to the flip point; trapezoidal gave the same flip points
-* within 0.03 mV where both ran. trtol=1 as in the comparator bench.
-option method=trap rshunt=1e12 trtol=1
+* within 0.03 mV where both ran.
+option method=trap rshunt=1e12
 
 * codes and the code whose flip point predicts each
 compose codes values 1024 1025 1026 1027 1028 1029 1030 1031 1032 1033 1034 1035 1036 1037 1038 1039 1040 1041 1042 1043 1044 1045 1046 1047 1048 1049 1050 1051 1052 1053 1054 1055 1056 1088 1120 1152 1184 1216 1248 0 256 512 768 1280 1536 1792 2047

@@ -10,10 +10,9 @@ Xtail  tail strobe vss  vss sg13_lv_nmos w=2u   l=0.13u ad=0.68p as=0.68p pd=4.6
 
 * input pair
 * 1.5 um2 a device, about 4.5 mV offset sigma from threshold mismatch
-* (3.9 mV um over sqrt(WL), two devices). Two fingers share one drain, which
-* halves the drain junction on dm and dr.
-Xinm   dm   inm    tail vss sg13_lv_nmos w=3u   l=0.5u  ng=2 ad=0.51p as=1.02p pd=3.68u ps=7.36u
-Xinr   dr   inr    tail vss sg13_lv_nmos w=3u   l=0.5u  ng=2 ad=0.51p as=1.02p pd=3.68u ps=7.36u
+* (3.9 mV um over sqrt(WL), two devices). Smaller drains for less energy.
+Xinm   dm   inm    tail vss sg13_lv_nmos w=3u   l=0.5u  ad=1.02p as=1.02p pd=6.68u ps=6.68u
+Xinr   dr   inr    tail vss sg13_lv_nmos w=3u   l=0.5u  ad=1.02p as=1.02p pd=6.68u ps=6.68u
 
 * cross-coupled pair
 * The latch NMOS mismatch is only partly divided by the input pair's gain, so
@@ -24,11 +23,9 @@ Xlpm   outm outr   vdd  vdd sg13_lv_pmos w=1u   l=0.13u ad=0.34p as=0.34p pd=2.6
 Xlpr   outr outm   vdd  vdd sg13_lv_pmos w=1u   l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * reset
-* The output reset devices share their drain with the latch PMOS, whose
-* junction is given above. 0.3 um still resets every node within 1 ns.
-Xrom   outm strobe vdd  vdd sg13_lv_pmos w=0.3u l=0.13u ad=0p    as=0.1p  pd=0u    ps=1.28u
-Xror   outr strobe vdd  vdd sg13_lv_pmos w=0.3u l=0.13u ad=0p    as=0.1p  pd=0u    ps=1.28u
-Xrdm   dm   strobe vdd  vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.1p  as=0.1p  pd=1.28u ps=1.28u
-Xrdr   dr   strobe vdd  vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.1p  as=0.1p  pd=1.28u ps=1.28u
+Xrom   outm strobe vdd  vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+Xror   outr strobe vdd  vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+Xrdm   dm   strobe vdd  vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+Xrdr   dr   strobe vdd  vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 .ends strongarm

@@ -5,12 +5,9 @@
 * low), so the total load stays constant and code 1024 balances the nodes.
 * An off plate floats at a level set by the preceding decisions, where it
 * adds only its switch's junction. The segment weights are set for decisions
-* every 40 ns, with the mid and fine segments together covering 1.3 to 1.6
-* steps of bit 8. The mid node's only shunt is on the dm side and cancels the
-* imbalance that this overlap leaves at code 1024.
-* The bank is the largest charge on dm and dr that the supply restores every
-* cycle, yet it also sets the drain-node capacitance that filters the input
-* pair's noise, so its size trades decision energy against read-out noise.
+* every 40 ns, with about 1.25 coarse steps covered by the mid and fine
+* segments together. The mid node's only shunt is on the dm side
+* and cancels the imbalance that this overlap leaves at code 1024.
 
 .subckt trim_bank dm dr t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 vdd vss
 
@@ -43,30 +40,27 @@ Xni10  b10 t10 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.28u ps=1
 * ============================================================================
 * Coarse segment, directly on the nodes (t8 to t10)
 * ============================================================================
-* Bit 8 is two plates in series, below the kit's smallest plate. Switches are
-* 0.15 um per unit so every bit has the same switch time constant and the
-* same off-state ratio.
-XCcm8  dm  pm8   cap_cmim w=1.14u  l=1.14u
-XCpm8  pm8 cm8   cap_cmim w=1.635u l=1.635u
-XCcm9  dm  cm9   cap_cmim w=1.33u  l=1.33u
-XCcm10 dm  cm10  cap_cmim w=1.9u   l=1.9u
-Xsm8   cm8  t8   vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u
-Xsm9   cm9  t9   vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.1p  as=0.1p  pd=1.28u ps=1.28u
-Xsm10  cm10 t10  vss vss sg13_lv_nmos w=0.6u l=0.13u ad=0.2p  as=0.2p  pd=1.88u ps=1.88u
+* Switches are 0.3 um per unit so every bit has the same switch time constant
+* and the same off-state ratio.
+XCcm8  dm  cm8   cap_cmim w=1.14u  l=1.14u
+XCcm9  dm  cm9   cap_cmim w=1.635u l=1.635u
+XCcm10 dm  cm10  cap_cmim w=2.33u  l=2.33u
+Xsm8   cm8  t8   vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.1p  as=0.1p  pd=1.28u ps=1.28u
+Xsm9   cm9  t9   vss vss sg13_lv_nmos w=0.6u l=0.13u ad=0.2p  as=0.2p  pd=1.88u ps=1.88u
+Xsm10  cm10 t10  vss vss sg13_lv_nmos w=1.2u l=0.13u ad=0.41p as=0.41p pd=3.08u ps=3.08u
 
-XCcr8  dr  pr8   cap_cmim w=1.14u  l=1.14u
-XCpr8  pr8 cr8   cap_cmim w=1.635u l=1.635u
-XCcr9  dr  cr9   cap_cmim w=1.33u  l=1.33u
-XCcr10 dr  cr10  cap_cmim w=1.9u   l=1.9u
-Xsr8   cr8  b8   vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u
-Xsr9   cr9  b9   vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.1p  as=0.1p  pd=1.28u ps=1.28u
-Xsr10  cr10 b10  vss vss sg13_lv_nmos w=0.6u l=0.13u ad=0.2p  as=0.2p  pd=1.88u ps=1.88u
+XCcr8  dr  cr8   cap_cmim w=1.14u  l=1.14u
+XCcr9  dr  cr9   cap_cmim w=1.635u l=1.635u
+XCcr10 dr  cr10  cap_cmim w=2.33u  l=2.33u
+Xsr8   cr8  b8   vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.1p  as=0.1p  pd=1.28u ps=1.28u
+Xsr9   cr9  b9   vss vss sg13_lv_nmos w=0.6u l=0.13u ad=0.2p  as=0.2p  pd=1.88u ps=1.88u
+Xsr10  cr10 b10  vss vss sg13_lv_nmos w=1.2u l=0.13u ad=0.41p as=0.41p pd=3.08u ps=3.08u
 
 * ============================================================================
 * Mid segment, behind the first series capacitor (t5 to t7)
 * ============================================================================
-XCs1m  dm  f1m   cap_cmim w=2.5u   l=2.5u
-XCf1m  f1m vss   cap_cmim w=1.4u   l=1.4u
+XCs1m  dm  f1m   cap_cmim w=2.7u   l=2.7u
+XCf1m  f1m vss   cap_cmim w=1.14u  l=1.14u
 XCmm5  f1m mm5   cap_cmim w=1.14u  l=1.14u
 XCmm6  f1m mm6   cap_cmim w=1.635u l=1.635u
 XCmm7  f1m mm7   cap_cmim w=2.33u  l=2.33u
@@ -74,7 +68,7 @@ Xsm5   mm5  t5   vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.1p  as=0.1p  pd=1.28u 
 Xsm6   mm6  t6   vss vss sg13_lv_nmos w=0.6u l=0.13u ad=0.2p  as=0.2p  pd=1.88u ps=1.88u
 Xsm7   mm7  t7   vss vss sg13_lv_nmos w=1.2u l=0.13u ad=0.41p as=0.41p pd=3.08u ps=3.08u
 
-XCs1r  dr  f1r   cap_cmim w=2.5u   l=2.5u
+XCs1r  dr  f1r   cap_cmim w=2.7u   l=2.7u
 XCmr5  f1r mr5   cap_cmim w=1.14u  l=1.14u
 XCmr6  f1r mr6   cap_cmim w=1.635u l=1.635u
 XCmr7  f1r mr7   cap_cmim w=2.33u  l=2.33u
@@ -88,8 +82,8 @@ Xsr7   mr7  b7   vss vss sg13_lv_nmos w=1.2u l=0.13u ad=0.41p as=0.41p pd=3.08u 
 * The fine capacitors are large against the divider node, so a bit's weight
 * depends on how many others are on. The shunt holds the step at the ends of
 * the segment (fine code 0 to 1 and 30 to 31) to about twice its mean.
-XCs2m  f1m f2m   cap_cmim w=3.0u   l=3.0u
-XCf2m  f2m vss   cap_cmim w=4.0u   l=4.0u
+XCs2m  f1m f2m   cap_cmim w=2.8u   l=2.8u
+XCf2m  f2m vss   cap_cmim w=3.5u   l=3.5u
 XCfm0  f2m fm0   cap_cmim w=1.14u  l=1.14u
 XCfm1  f2m fm1   cap_cmim w=1.635u l=1.635u
 XCfm2  f2m fm2   cap_cmim w=2.33u  l=2.33u
@@ -101,8 +95,8 @@ Xsm2   fm2  t2   vss vss sg13_lv_nmos w=1.2u l=0.13u ad=0.41p as=0.41p pd=3.08u 
 Xsm3   fm3  t3   vss vss sg13_lv_nmos w=2.4u l=0.13u ad=0.82p as=0.82p pd=5.48u ps=5.48u
 Xsm4   fm4  t4   vss vss sg13_lv_nmos w=4.8u l=0.13u ad=1.63p as=1.63p pd=10.3u ps=10.3u
 
-XCs2r  f1r f2r   cap_cmim w=3.0u   l=3.0u
-XCf2r  f2r vss   cap_cmim w=4.0u   l=4.0u
+XCs2r  f1r f2r   cap_cmim w=2.8u   l=2.8u
+XCf2r  f2r vss   cap_cmim w=3.5u   l=3.5u
 XCfr0  f2r fr0   cap_cmim w=1.14u  l=1.14u
 XCfr1  f2r fr1   cap_cmim w=1.635u l=1.635u
 XCfr2  f2r fr2   cap_cmim w=2.33u  l=2.33u
@@ -117,14 +111,11 @@ Xsr4   fr4  b4   vss vss sg13_lv_nmos w=4.8u l=0.13u ad=1.63p as=1.63p pd=10.3u 
 * ============================================================================
 * Keepers
 * ============================================================================
-* The divider nodes and the middle nodes of bit 8 have no other DC path. An
-* off device leaks them towards vss and clamps them only after the decision,
-* when dm or dr falls to ground.
+* The divider nodes have no other DC path. An off device leaks them towards
+* vss and clamps them only after the decision, when dm or dr falls to ground.
 Xkm1   f1m vss vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u
 Xkm2   f2m vss vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u
 Xkr1   f1r vss vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u
 Xkr2   f2r vss vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u
-Xkm8   pm8 vss vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u
-Xkr8   pr8 vss vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u
 
 .ends trim_bank
