@@ -30,7 +30,9 @@ vss_s  vss    0     0
 vfb_s  vfbsrc 0     {vfb}
 rfb    vfbsrc vfb   10k
 
-vclk   clk_s  0     pulse(0 {vdd} 40n 0.5n 0.5n 19.5n 40n)
+* The clock starts high, so the operating point is found with the bitlines
+* in precharge. Started low, the floating lines found none at ff_hot.
+vclk   clk_s  0     pulse({vdd} 0 20n 0.5n 0.5n 19.5n 40n)
 vt10   trim10_s 0   {vdd}
 xbclk  clk    clk_s    vbench 0 sg13g2_buf_4
 xbt10  trim10 trim10_s vbench 0 sg13g2_buf_1
@@ -236,11 +238,13 @@ end
 alterparam stage = 1
 alterparam vcm = $&level
 reset
-* Trapezoidal integration and 1 TOhm shunts. The run stopped on 'timestep
-* too small' after code changes at tt without the shunts, and with gear in a
-* decision close to the flip point; trapezoidal gave the same flip points
-* within 0.03 mV where both ran.
-option method=trap rshunt=1e12
+* Gear integration and 1 TOhm shunts. The run stopped on 'timestep too
+* small' after code changes at tt without the shunts, and with gear in a
+* decision close to the flip point before the read path went to 1.6 uA a
+* cell; since then trapezoidal stopped at the input node at tt, K = 12, and
+* gear ran through. Coverage, step and energy at tt, K = 12 and ff_hot,
+* K = 4 came within 1 % of CI's trapezoidal run on the earlier read path.
+option method=gear rshunt=1e12
 
 * codes and the code whose flip point predicts each
 compose codes values 1024 1025 1026 1027 1028 1029 1030 1031 1032 1033 1034 1035 1036 1037 1038 1039 1040 1041 1042 1043 1044 1045 1046 1047 1048 1049 1050 1051 1052 1053 1054 1055 1056 1088 1120 1152 1184 1216 1248 0 256 512 768 1280 1536 1792 2047

@@ -107,9 +107,9 @@ cstepr 0       xcore.rbl_r 20f
 + v(trim0_i) v(trim1_i) v(trim2_i) v(trim3_i) v(trim4_i) v(trim5_i) v(trim6_i) v(trim7_i)
 + v(trim8_i) v(trim9_i) v(trim10_i)
 
-* KLU solver: 81 s where Sparse 1.3 took 91 s on the function deck to
-* 300 ns, tt
-.option klu
+* ngspice's own Sparse 1.3 solver: with KLU a draw at sf_hot, K = 12, stopped
+* on 'timestep too small' in the first calibration write and ran through
+* with Sparse (design notes, note 33)
 .tran 0.5n {(done_cycles + 30) * period}
 
 .control

@@ -79,13 +79,16 @@ Cw_strobe strobe vss 4f
 * Write pulse
 * ============================================================================
 
-* delayed clk, slow rising edge only
+* delayed clk and write enable, slow falling edge only
 * A 6 um NMOS pulls wd1 down slowly after clk rises, which sets the write
-* pulse start about 2 ns late. Its falling edge is fast. Without a write
-* the foot stays off and wd1 stays high.
+* pulse start about 2 ns late. Its rising edge is fast. Without a write
+* XWD1Q holds wd1 high. Left floating there, wd1 was kicked 0.26 V above vdd
+* by the clock's edge, and a whole-circuit run stopped on 'timestep too
+* small'.
 XWD1N wd1  clk wd1f vss sg13_lv_nmos w=0.15u l=6u    as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XWD1E wd1f wen vss  vss sg13_lv_nmos w=0.3u  l=0.13u as=0.102p ad=0.051p ps=1.28u pd=0.64u
-XWD1P wd1 clk vdd vdd sg13_lv_pmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XWD1P wd1  clk vdd  vdd sg13_lv_pmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XWD1Q wd1  wen vdd  vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XWD2N wd2 wd1 vss vss sg13_lv_nmos w=0.3u  l=0.5u  as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XWD2P wd2 wd1 vdd vdd sg13_lv_pmos w=0.3u  l=0.5u  as=0.102p ad=0.102p ps=1.28u pd=1.28u
 

@@ -486,18 +486,141 @@ the misses are listed in signoff/pending.
 29. Open items found on the way
 ===============================
 
-- Energy: about 1.37 pJ a decision at tt, K = 12, by block (doc/energy.rst)
-  against 1.0 pJ. The cells run at 2.6 to 2.8 uA at tt on the regulated
-  level, so the bitline and timing capacitors, the precharge hold and the
-  phases carry more charge than the window needs.
-- Run time: a decide run takes 13.2 CPU-minutes at tt, K = 8 (52 cycles at
-  15.2 s a cycle) and a function run 16.8 minutes, against 5 and 6. Looser
-  tolerances are no way out on this circuit (note 19); the cycle count is
-  down by the calibration's 22 to 28 cycles against 18 before, so the cost a
-  cycle is what remains: 87 % of it is device evaluation.
+- Run time: a decide run takes 13 to 17 CPU-minutes and a function run about
+  17, against 5 and 6. Looser tolerances are no way out on this circuit
+  (note 19); 87 to 92 % of the run is device evaluation, about 7 ms an
+  iteration for some 1350 kit devices.
 - Convergence: the whole-circuit decks keep gear at a 0.5 ns step with
-  rshunt (note 13). The bias's triode current source, the suspect of the
-  ss_cold stop, is gone.
-- Trim memory (note 20) and the timing line's lift at ff_hot (note 25).
+  rshunt (note 13).
+- Trim memory (note 20).
 - Idle rows leak about 1 nA each at ff_hot (0.0005 count a row over the
   window), not in the threshold-error budget table yet.
+
+30. Energy a decision above 1 pJ
+================================
+
+Seen: decide bench, tt, K = 12, both draws: 1.30 and 1.32 pJ (1.0 pJ). A
+copy of the drivers bench with one supply for each section of phase_gen and
+timing_replica showed the write pulse firing in every cycle (50 fC) and the
+trip detector's first stage drawing about 30 fC from the trip to the next
+precharge, while tbl rested near mid-rail.
+
+Cause: the cells ran at 2.6 to 2.8 uA, so the bitline and timing
+capacitors, and the charge drawn through the precharge during the hold,
+were sized for more current than the window needs. The rest came from
+phases that ran whether they were needed or not.
+
+Fix: the level's reference stack carries the reference current once
+instead of twice, so the cells run at about 1.6 uA at tt. The column's
+capacitor (11 by 11 um) and Ct (1.75 by 1.75 um) shrank with the current,
+which keeps the step (23.8 mV at tt in the drivers bench) and the window
+(4.3 ns). The precharge devices follow the current, a write enable from the
+row selects gates the write pulse and its delay chain, the detector's first
+stage has a footer that is on only in evaluation and precharge, the hold is
+2.0 ns at tt, and the word-line drivers use minimum devices.
+read_current_sigma stays at
+0.0150 to 0.0162 over the corners (cellread, 30 draws), because most of it
+is the level's own mismatch (note 26), not the cells' overdrive. Energy
+figures are in doc/energy.rst.
+
+31. Count 16 below 0.7 V at fs_cold after the scaling
+=====================================================
+
+Seen: step bench at fs_cold after the first cut of note 30:
+bitline_full_count 0.683 V (0.7 V), while bitline_step at ss_cold was
+22.0 mV. In the drivers bench a half-size dummy on each bitline's precharge
+device, added because the line started each window 5.0 mV above vdd at
+ff_hot (bitline_peak, 5 mV), pulled the line 11 mV low at fs_cold.
+
+Cause: count 16 and the least step sit at different corners, so they bound
+the spread of the step over the corners. Ct had become mostly the
+detector's gates and the ports' drains, which do not follow the kit's
+capacitor corner, and the steps at fs_cold and ss_cold came 9 % apart. At
+fs_cold the precharge device's own release charge mostly returns to vdd, so
+the half-size dummy overcompensated there.
+
+Fix: a quarter-size dummy on each bitline (1.6 mV above vdd at ff_hot), a
+detector first stage half as wide, a 0.8 um timing precharge device and a
+larger Ct, which brings the two corners to 7 % apart, and the column's
+capacitor set for the step between them: count 16 at 0.714 V at fs_cold,
+least step 21.25 mV at ss_cold and 21.07 mV at sf_hot (step bench).
+
+32. Read-current bench stopped at a resistor node
+=================================================
+
+Seen: cellread at sf_hot, draw 29, after the stack current was halved:
+'timestep too small' at 21.2 ns, 'trouble with node xbias.r69', as the word
+lines rose. The same draw ran through with the stack device at 1.05 um,
+with a 0.01 ns step and with rshunt=1e12, and the level moved by less than
+10 uV at that time.
+
+Cause: not found in the circuit. The stop moves with unrelated widths and
+step sizes, so it is numerical.
+
+Fix: the cellread deck sets rshunt=1e12, as the other decks that hold the
+bias do: read_current_sigma 0.0150 at sf_hot.
+
+33. Write-pulse delay node left floating, and a stop with KLU
+=============================================================
+
+Seen: decide bench, sf_hot, K = 12, draw 2: 'timestep too small' at
+82.9 ns, cause unrecorded, in the first calibration cycle, which writes all
+sixteen rows at once. The node wd1 of the write-pulse delay chain stood at
+1.34 V on the 1.08 V supply.
+
+Cause: with the write enable in the chain's pull-down, wd1 floated whenever
+clk was high without a write, and the clock's rising edge coupled it 0.26 V
+above vdd, forward-biasing the pull-up's drain. With wd1 held, the same draw
+still stopped at 82.98 ns ('trouble with node vfb'), and it ran through with
+ngspice's Sparse 1.3 solver in place of KLU.
+
+Fix: a PMOS on the write enable holds wd1 high, so the first stage is a
+NAND of clk and the enable. The decide and function decks use Sparse 1.3:
+the stopped draw then gave -0.007 and +0.050 count over both draws at
+sf_hot, K = 12. On one netlist at tt, K = 8, Sparse and KLU found the same
+trim codes (1037 and 939) and energy, and threshold errors 0.013 and
+0.001 count apart, within one step of the bench's bisection (about 0.015
+count). Sparse costs about 10 % more time.
+
+34. Comparator energy above its share
+=====================================
+
+Seen: comparator bench, tt, K = 12: 0.109 pJ a decision against the
+project's 0.10 pJ row. A copy of the bench with split supplies put 74 fJ in
+resetting the drain nodes, trim included, 17 fJ in the output reset and
+18 fJ in the latch and SR latch.
+
+Cause: both drain nodes fall to 0 V within 0.3 ns of the strobe in every
+decision, so their whole capacitance swings every cycle, and most of it is
+the trim bank.
+
+Tried: the input pair in two fingers around one drain, the output reset
+devices sharing their drain with the latch PMOS, 0.3 um reset devices,
+smaller SR latch buffers and a trim bank at two thirds of its capacitance
+gave 0.094 pJ with coverage 1.32 to 1.34 at every corner, on the read path
+of that time. The readout noise rose to 1.42 mV at ff_hot (1.5 mV), because
+the comparator's noise falls with the drain-node capacitance, and on the
+present read path the periodic bench at tt, K = 12 no longer finished
+within its 10 minutes with trtol=1, which that version needed against stops
+at the input node. Halving the whole trim gave 0.0925 pJ but 1.11 mV of
+noise and a coarse coverage of 1.02.
+
+Fix: none kept. The comparator stays as it was, 0.108 pJ at tt on the
+present read path, and the row stays in signoff/pending.
+
+35. Comparator bench on the present read path
+=============================================
+
+Seen: comparator bench after the read path went to 1.6 uA a cell: at
+ff_hot, K = 4 the read stage found no operating point, and at tt, K = 12
+the periodic stage stopped on 'timestep too small' at the input node.
+
+Cause: the read stage's clock started low, so the bitlines floated at
+t = 0, as in the decide bench (note 27). The periodic stage's trapezoidal
+integration rang on the input node at the new input level (0.907 V at tt,
+K = 12).
+
+Fix: the read stage starts the clock high, and the periodic stage uses gear.
+All six runs then met their rows in about 2.5 minutes each. At tt, K = 12
+and ff_hot, K = 4, coverage, step and energy came within 1 % of CI's run on
+the earlier read path.

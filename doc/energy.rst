@@ -23,49 +23,54 @@ bitline, 12 replica rows and the half cell) and 26 word lines.
      - Scaled to K = 12 (fJ)
      - Basis
    * - Bitlines, precharge restore
-     - 351
-     - 516
-     - 20.6 fJ a port: the count's charge on 0.35 pF and the cells'
-       current during the 2.3 ns precharge hold
+     - 213
+     - 313
+     - 12.5 fJ a port: the count's charge on 0.27 pF and the cells'
+       current during the 2.0 ns precharge hold
    * - Word lines and their drivers
-     - 194
-     - 297
-     - 11.4 fJ a line, full swing on one row switch
+     - 182
+     - 279
+     - 10.7 fJ a line, full swing on one row switch and 3 fF of wire
    * - Clock phases
-     - 278
-     - 278
-     - every cycle
+     - 209
+     - 209
+     - every cycle, the write pulse only in a write cycle
    * - Timing replica and its line
-     - 106
-     - 106
+     - 64
+     - 64
      - every cycle
    * - Word-line level (rwl_bias)
-     - 59
-     - 59
-     - 1.33 uA static
+     - 51
+     - 51
+     - 1.07 uA static
    * - Comparator, trim and latch
-     - 109
-     - 109
+     - 108
+     - 108
      - comparator bench, mid-scale
    * - Total
      -
-     - 1365
+     - 1023
      - against 1.0 pJ (specification)
 
-The decide bench measures the whole supply over its eight decisions in CI's
-run: 0.84 pJ at K = 4, 1.07 to 1.09 pJ at K = 8 and 1.30 to 1.32 pJ at
-K = 12, two mismatch draws each, so the estimate by block reads about 4 %
-high at K = 12.
+The decide bench measures the whole supply over its eight decisions. Its
+figures at tt, two mismatch draws each, are in section 2.
 
-2. Where the energy can go
-==========================
+2. Measured in the decide bench
+===============================
 
-The cells run at 2.6 to 2.8 uA at tt on the present level (cellread, 30
-draws), so the bitline capacitor and the timing capacitor are large for the
-window. At about 1.2 uA a cell with both capacitors scaled by the same factor
-the step and the window stay, and the bitlines and timing line fall by about
-0.3 pJ. The precharge hold draws the cells' current from the supply for
-2.3 ns and can shrink towards its 1.5 ns row. The clock phases drive the
-8 um bitline precharge devices every cycle, and the write pulse runs even
-when no write is pending. None of these is done yet; the energy row stays in
-signoff/pending.
+DECIDE_TABLE
+
+3. What changed since the first circuit
+=======================================
+
+The first circuit drew 1.30 to 1.32 pJ at K = 12 (decide, CI's run). The
+cells now run at about 1.6 uA instead of 2.7 uA, because the level's
+reference stack carries the reference current once rather than twice, and
+both the column's capacitor and Ct shrank with it, which keeps the step and
+the window. The precharge devices follow the current (4.8 um and 0.8 um).
+A write enable, the OR of the row selects, keeps the write pulse and its
+delay chain still in every cycle without a write. The trip detector's first
+stage has a footer that is on only in evaluation and precharge, so it no
+longer draws current from the trip to the next precharge. The hold is 2.0 ns
+at tt and the word-line drivers use minimum devices. Design note 30 gives
+the runs.

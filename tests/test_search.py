@@ -14,7 +14,7 @@ CODES = 2048
 CODE_UV = 164                      # one code of the present trim at tt, on average
 COUNT_UV = 24000                   # count step at tt
 ROW_UV = 390                       # read_current_sigma, 0.016 of a count
-NOISE_UV = 1040                    # .noise estimate at tt
+NOISE_UV = 990                     # .noise estimate at tt
 BOUNDARIES = [c for c in range(32, CODES, 32)]
 
 
@@ -209,13 +209,12 @@ def test_random_rows_weigh_equally(bench, tmp_path, k):
     assert max(abs(e) for e in errors) <= 0.03 * COUNT_UV
 
 
-# Listed misses: with the present trim's 0.16 mV code the worst of 20 draws
-# lands 0.073 count off at K = 4 and 0.085 count at K = 8.
+# Listed miss: with the present trim's 0.16 mV code the worst of 20 draws
+# lands 0.073 count off at K = 4.
 NOISY_DRAW_MISS = pytest.mark.xfail(strict=True, reason="worst draw beyond 0.06 count")
 
 
-@pytest.mark.parametrize("k", [pytest.param(4, marks=NOISY_DRAW_MISS),
-                               pytest.param(8, marks=NOISY_DRAW_MISS), 12])
+@pytest.mark.parametrize("k", [pytest.param(4, marks=NOISY_DRAW_MISS), 8, 12])
 def test_overlapping_trim_with_rows_and_noise(bench, tmp_path, k):
     # 1.15 overlap
     errors = draw_errors(bench, tmp_path, segmented_table(1.15), k, np.random.default_rng(100 + k), 20)
