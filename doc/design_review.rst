@@ -230,8 +230,11 @@ what closed them and the run that covers them.
    * - F4
      - serious
      - tt, K = 12: 1.41 pJ a decision against 1.0 pJ.
-     - Comparator and trim smaller (0.109 pJ), full-swing word lines on a
-       0.3 um switch gate, two timing ports. Not met yet.
+     - Comparator and trim smaller (0.108 pJ), full-swing word lines on a
+       0.3 um switch gate, two timing ports; then cells at 1.6 uA with the
+       column capacitor and Ct scaled, a gated write pulse, a footer on the
+       trip detector, a 2.0 ns hold and minimum word-line drivers (design
+       notes, note 30): 0.94 pJ at K = 12 in the decide bench at tt.
      - decide (energy), doc/energy.rst
    * - F5
      - serious
@@ -262,9 +265,10 @@ what closed them and the run that covers them.
      - minor
      - Decks included the kit's cells by a fixed path; the noise bench used
        typed Cbl, count step and drain capacitance.
-     - The decks leave the kit's cells to signoff. The noise bench is not
-       reworked yet.
-     - every deck; noise (signoff/pending)
+     - The decks leave the kit's cells to signoff. The noise bench takes
+       Cbl, Ct, the trip swing and the drain-node capacitance from ac and dc
+       runs of the circuit.
+     - every deck; noise
 
 4. Review of the changed plan
 =============================

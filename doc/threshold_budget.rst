@@ -21,8 +21,8 @@ budget does.
      - Worst corner
      - Run
    * - Trim quantisation, half a step
-     - +-0.009 count (0.45 mV step on 24 mV)
-     - +-0.012 count (ff_hot, K = 4, 0.69 mV step)
+     - +-0.010 count (0.48 mV step on 23.4 mV, K = 12)
+     - +-0.013 count (ff_hot, K = 4, 0.69 mV step)
      - comparator bench, trim_step_counts
    * - Trim gaps at segment boundaries
      - none: coverage 1.27 and 1.06
@@ -34,13 +34,16 @@ budget does.
      - not run at other corners
      - tests/test_search.py, test_measured_table_every_boundary
    * - Row sets of the calibration against the deciding rows, cell sigma
-       1.2 % of a 40 mV count, with noise
-     - 1.3 mV worst of 45 draws, 0.027 count at 48 mV
+       1.6 % of a count, with noise
+     - within 0.06 count in the 45 draws on the measured table and in the
+       synthetic draws at K = 8 and 12; the worst synthetic draw at K = 4 is
+       0.073 count (a listed miss of the test)
      - not run at other corners
-     - tests/test_search.py, rows and noise draws on the measured table
-   * - Noise in the search, 0.92 mV rms a decision
-     - within 3 codes (0.9 mV) over 12 seeds at K = 4, 7, 8 and 12
-     - noise bench: 0.93 mV at tt
+     - tests/test_search.py, rows and noise draws
+   * - Noise in the search, 0.99 mV rms a decision
+     - within 0.05 count of a 24 mV count over 12 seeds at K = 4, 7, 8 and
+       12
+     - noise bench: 1.27 mV at ff_hot
      - tests/test_search.py, test_noise_is_averaged; noise bench
    * - Half device against a mean cell
      - 0.505 to 0.513 of a full port's charge over the five corners, up to
@@ -66,6 +69,6 @@ budget does.
 
 With the nominal decide figures as the systematic part (0.015 to 0.025
 count) and the row-set and noise cases of the search tests as the random
-part (0.027 count worst of 45 draws), the budget leaves more than half of
-the 0.2 count limit. The supply and temperature moved after calibration are
+part (0.073 count worst of 105 draws), the budget leaves more than a third
+of the 0.2 count limit. The supply and temperature moved after calibration are
 the part not yet measured on the whole circuit.

@@ -103,8 +103,9 @@ def deck():
            ".include ../cells/algaro_core.spice",
            ".include ../cells/algaro.spice",
            "",
-           "* KLU solver: 81 s where Sparse 1.3 took 91 s on this deck to 300 ns, tt",
-           ".option klu",
+           "* ngspice's own Sparse 1.3 solver, as in the decide decks: KLU took 81 s",
+           "* where Sparse took 91 s on this deck to 300 ns at tt, but a decide draw that",
+           "* stopped with KLU in the first calibration write ran through with Sparse",
            "",
            "* supplies: analog vdd, bench and logic rail vbench, vfb through 10 kOhm",
            "vdd_a  vdd    0 {vdd}",
@@ -113,7 +114,9 @@ def deck():
            "rfb    vfbsrc vfb 10k",
            "",
            "* bench inputs, through kit buffers",
-           f"vclk clk_s 0 pulse(0 {{vdd}} {PERIOD:g}n {EDGE:g}n {EDGE:g}n {PERIOD / 2 - EDGE:g}n {PERIOD:g}n)",
+           "* The clock starts high, so the operating point is found with the bitlines in",
+           "* precharge, as in the decide decks. The rising edges stay at 40 ns and on.",
+           f"vclk clk_s 0 pulse({{vdd}} 0 {PERIOD / 2:g}n {EDGE:g}n {EDGE:g}n {PERIOD / 2 - EDGE:g}n {PERIOD:g}n)",
            f"vrst rst_n_s 0 pwl(0 0 {RELEASE:g}n 0 {RELEASE + EDGE:g}n {{vdd}})"]
     for b in range(4):
         out.append(f"vk{b} k{b}_s 0 {'{vdd}' if (K >> b) & 1 else 0}")
