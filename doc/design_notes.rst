@@ -582,6 +582,15 @@ trim codes (1037 and 939) and energy, and threshold errors 0.013 and
 0.001 count apart, within one step of the bench's bisection (about 0.015
 count). Sparse costs about 10 % more time.
 
+Still open: in CI's run with both changes, sf_hot, K = 8, draw 2 stopped at
+82.98 ns on the same event, cause unrecorded. Its waveforms up to the stop
+show the series nodes of the write enable's NOR4 stacks 0.13 to 0.17 V above
+vdd and those of its NAND4 stack 0.21 to 0.26 V below ground, kicked there
+when all sixteen row selects and then the four NOR outputs switched at once,
+while the write pulse's NAND3 was switching. The forward-biased junctions
+are the suspect, not yet shown. A tree of two-input gates, which has no
+stacked node that all inputs isolate at once, is the fix to try.
+
 34. Comparator energy above its share
 =====================================
 

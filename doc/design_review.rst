@@ -234,7 +234,7 @@ what closed them and the run that covers them.
        0.3 um switch gate, two timing ports; then cells at 1.6 uA with the
        column capacitor and Ct scaled, a gated write pulse, a footer on the
        trip detector, a 2.0 ns hold and minimum word-line drivers (design
-       notes, note 30): 0.94 pJ at K = 12 in the decide bench at tt.
+       notes, note 30): 0.96 pJ at K = 12 in CI's decide runs at tt.
      - decide (energy), doc/energy.rst
    * - F5
      - serious
@@ -346,3 +346,105 @@ are kept below.
      - The calibration writes all rows of both columns in one cycle; done
        comes 72 cycles after reset at odd K.
      - tests/test_search.py (done within 100 cycles)
+
+5. Review of the read path at 1.6 uA
+====================================
+
+The energy changes (cells at 1.6 uA with the column capacitor and Ct
+scaled, precharge dummies, the detector's footer, the write enable, the
+2.0 ns hold, minimum word-line drivers, decks with the clock starting high
+on the Sparse solver) were reviewed by a reviewer who had no part in them,
+by reading the netlists and with about sixty small ngspice studies of one
+to a few blocks. No whole-circuit bench was run for the review. Its findings
+are kept below with their status.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 27 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Status
+     - Covered by
+   * - W1
+     - serious
+     - cellread integrates the bitline charge from the word line's rise, so
+       about 3 fC of switch-on charge, which the column's hold takes from
+       vdd, is counted with the cell's current. The DC read current is 0.86
+       to 1.04 uA over the corners, not 1.6 uA. Over 30 draws with the level
+       redrawn in each, the DC current's sigma is 0.0246 of its mean at tt,
+       0.0249 at ff_hot and 0.0266 at ss_cold, over the 0.02 row; with the
+       level held it is 0.0130 to 0.0160. The level's mismatch is common to
+       both columns and moves no threshold in counts.
+     - Open. The bench is not changed yet.
+     - review_read_sigma_window in signoff/pending
+   * - W2
+     - serious
+     - The step follows the supply after calibration: on a small column,
+       10.4 % lower at 1.08 V than at 1.32 V at tt and 13.3 % at ff_hot,
+       because the detector trips at a near-fixed share of vdd while the
+       cells' current barely moves. The calibrated mV correction of the
+       comparator's own offset is then off by about 14 %, up to about
+       0.1 count for a 3 sigma offset at ff_hot. Temperature moves the step
+       by under 0.5 %.
+     - Open. A trim in the charge domain or a trip level that does not
+       follow vdd is the fix to try; the drift record is of the earlier
+       circuit.
+     - review_trim_drift in signoff/pending
+   * - W3
+     - serious
+     - Energy and the decide rows had come off the pending list on runs at
+       a few corners only.
+     - The pending list follows CI's run of all 30 decide runs.
+     - decide; doc/energy.rst
+   * - W4
+     - minor
+     - The timing line's half-size dummy leaves tbl 18 to 27 mV below vdd
+       1 ns after the release, which shortens the window by 3 to 4.5 %, by
+       an amount that follows the corner. A quarter-size dummy left it
+       3.7 mV above at tt.
+     - Open. The window stays inside 3 to 8 ns at every corner.
+     - drivers
+   * - W5
+     - minor
+     - The detector's narrower first stage has about 7 mV of trip-point
+       sigma, so the step's sigma a die is about 1.6 %. A 3 sigma die would
+       have a least step near 20.0 mV at sf_hot and count 16 near 0.696 V
+       at fs_cold; both rows are nominal and pass.
+     - Open.
+     - step (nominal)
+   * - W6
+     - minor
+     - The half device is off during calibration, so its own mismatch,
+       about 0.008 to 0.010 count sigma, goes straight into the threshold
+       error.
+     - Added to the threshold-error budget.
+     - doc/threshold_budget.rst
+   * - W7
+     - note
+     - An idle weight-1 row leaks 0.53 nA at ff_hot against 0.88 uA of DC
+       read current, 0.0006 count a row.
+     - Added to the threshold-error budget.
+     - doc/threshold_budget.rst
+   * - W8
+     - note
+     - The step spread between the quasi-static, rfmode=1 and sectioned
+       models is 1.7 to 2.5 % over the five corners (3 % row, run at tt
+       only).
+     - Within the row at every corner the reviewer ran.
+     - read_models
+   * - W9, W10
+     - note
+     - No floating node that can flip the detector was found, and the write
+       pulse starts 2.4 to 3.0 ns after the clock in a write cycle and stays
+       below 0.2 mV without one, at every corner.
+     - None needed.
+     - drivers
+   * - W11
+     - note
+     - Kickback on the smaller line is estimated at about 30 mV common-mode
+       and 1 mV differential; the decide bench's 20 fF coupling capacitor
+       is now about 8 % of the line.
+     - Open, estimate only.
+     - none yet

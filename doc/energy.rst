@@ -53,12 +53,31 @@ bitline, 12 replica rows and the half cell) and 26 word lines.
      - against 1.0 pJ (specification)
 
 The decide bench measures the whole supply over its eight decisions. Its
-figures at tt, two mismatch draws each, are in section 2.
+figures at tt, two mismatch draws each, are given in section 2.
 
 2. Measured in the decide bench
 ===============================
 
-DECIDE_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20
+
+   * - K
+     - Draw 1 (pJ)
+     - Draw 2 (pJ)
+   * - 4
+     - 0.646
+     - 0.648
+   * - 8
+     - 0.806
+     - 0.805
+   * - 12
+     - 0.962
+     - 0.961
+
+The table gives CI's run of the decide bench at tt (``signoff run
+signoff/algaro.toml``, schematic, commit of this document's circuit). The
+block estimate of section 1 reads about 6 % high at K = 12.
 
 3. What changed since the first circuit
 =======================================

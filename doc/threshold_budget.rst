@@ -50,10 +50,14 @@ budget does.
        0.013 count
      - same
      - a single-port study run for the plan's review
-   * - Leakage of idle rows
-     - under 0.0005 count a row over the window at ff_hot, 1.32 V
+   * - Half device's own mismatch, off during calibration
+     - about 0.008 to 0.010 count sigma, 0.03 count at 3 sigma
      - same
-     - a single-port study run for the plan's review
+     - single-port study of the review of the read path at 1.6 uA
+   * - Leakage of idle rows
+     - 0.0006 count a weight-1 row over the window at ff_hot, 1.32 V
+     - same
+     - single-port study of the review of the read path at 1.6 uA
    * - Calibration against operation, nominal devices (half device on, x
        in place of the mask, weight-0 rows written)
      - +0.025 count (K = 8)

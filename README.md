@@ -71,23 +71,24 @@ The top level, `algaro` in cells/algaro.spice, has these ports.
 The table gives each row of the specification at the typical corner (tt,
 1.2 V, 27 C) and at its worst corner, from schematic netlists with ngspice in
 one run of CI on a clean clone (`signoff run signoff/algaro.toml`, the run
-of the commit that added this table). No part is drawn yet, so no figure
+of commit abbb654; the commits after it change only the documents and
+signoff/pending). No part is drawn yet, so no figure
 comes from an extracted layout. Rows that are not met, and the parts not
 built yet, are listed in signoff/pending.
 
 | Row | Limit | tt | Worst corner |
 |---|---|---|---|
 | function_typical, function | 100 % | 100 % | 100 % at all five corners |
-| threshold_error | within +-0.2 count at K = 4, 8, 12 | -0.055 to +0.068 count | -0.055 to +0.069 over the 23 runs that ran; the six fs_cold runs find no operating point and ss_cold K = 4 draw 2 stops on 'timestep too small' (pending) |
-| threshold_error_untrimmed | reported | 0.10 to 0.71 count | 0.05 to 0.75 count, beyond the bench's +-1.4 count where not bracketed |
+| threshold_error | within +-0.2 count at K = 4, 8, 12 | -0.029 to +0.050 count | -0.029 to +0.089 (ss_cold, K = 12) over the 29 runs that ran; sf_hot K = 8 draw 2 stops on 'timestep too small' (pending) |
+| threshold_error_untrimmed | reported | 0.16 to 0.37 count in size | 0.07 to 0.51 count in size; calibration lowered the error in 28 of the 29 runs |
 | calibration_done | at most 100 cycles | 22 (K = 8), 28 (K = 4, 12) | the same in every run that ran |
 | decisions | 100 % | 100 % | 100 % in every run that ran |
-| energy | at most 1.0 pJ at tt | 0.84 / 1.07 to 1.09 / 1.30 to 1.32 pJ at K = 4 / 8 / 12, missed | tt only |
-| read_current_sigma | at most 0.02 of a count | 0.0138 | 0.0154 at ss_cold (30 draws a corner) |
-| bitline_step | at least 20 mV | 24.96 mV | 22.40 mV at ss_cold |
-| readout_noise | at most 1.5 mV | 0.93 mV | 1.20 mV at ff_hot (.noise estimate) |
-| readout_noise_stretch | at most 0.8 mV (stretch) | 0.93 mV, missed | 1.20 mV at ff_hot |
-| hold_margin | at least 150 mV at 1.08 V | 428 mV | 374 mV at ff_hot (least of 30 draws) |
+| energy | at most 1.0 pJ at tt | 0.65 / 0.81 / 0.96 pJ at K = 4 / 8 / 12 | tt only |
+| read_current_sigma | at most 0.02 of a count | 0.0153 | 0.0164 at ss_cold (30 draws a corner); see the design review, W1 |
+| bitline_step | at least 20 mV | 23.33 mV | 21.07 mV at sf_hot |
+| readout_noise | at most 1.5 mV | 0.99 mV | 1.27 mV at ff_hot (.noise estimate) |
+| readout_noise_stretch | at most 0.8 mV (stretch) | 0.99 mV, missed | 1.27 mV at ff_hot |
+| hold_margin | at least 150 mV at 1.08 V | 452 mV | 374 mV at ff_hot (least of 30 draws) |
 | decisions_50mhz | 100 % at K = 12 (stretch) | no figure | no figure at any corner (pending) |
 | model_bitline, logic_bench, logic_bench_checks, reset_test, flow_*, column_area | see the specification | not built yet | signoff/pending |
 
@@ -95,28 +96,28 @@ The project's own rows from the same run are given below.
 
 | Row | Limit | tt | Worst corner |
 |---|---|---|---|
-| evaluation_time | 3 to 8 ns | 4.16 ns | 3.87 (sf_hot) to 5.05 ns (ff_hot) |
-| precharge_hold | at least 1.5 ns | 2.39 ns | 2.08 ns at ff_hot |
-| bitline_peak | at most 5 mV above vdd | 1.15 mV | 2.98 mV at ff_hot |
-| timing_bitline_peak | at most 5 mV above vdd | 3.05 mV | 10.48 mV at ff_hot, missed |
-| wordline_level_movement | at most 25 mV | 10.2 mV | 12.2 mV at ff_hot |
-| bitline_full_count | at least 0.7 V at 1.08 V | | 0.701 V at fs_cold |
-| bias_stability_loaded, _idle | at most 20 % overshoot | 8.8 %, 0 % | 15.2 % at ff_hot |
-| bias_startup_time | at most 10 us | 4.3 us | 6.7 us at ff_hot |
-| bias_current | at most 2 uA | 1.28 uA | 1.36 uA at ss_cold |
-| trim_step, trim_step_counts | at most 0.8 mV, 0.04 count, ff_hot K = 4 | | 0.69 mV, 0.025 count |
-| trim_range, trim_range_counts | at least 58 mV, 2 counts, ss_cold K = 12 | | 132.7 mV, 5.73 counts |
-| trim_coverage, trim_coverage_coarse | at least 1.15 and 1.0 | 1.264, 1.059 | 1.251 and 1.057 |
-| comparator_energy | at most 0.10 pJ at tt | 0.109 pJ, missed | tt only |
-| read_model_step_spread | at most 3 % | 1.54 % | tt only |
+| evaluation_time | 3 to 8 ns | 4.32 ns | 3.92 (sf_hot) to 5.36 ns (ff_hot) |
+| precharge_hold | at least 1.5 ns | 1.98 ns | 1.76 ns at ff_hot |
+| bitline_peak | at most 5 mV above vdd | 1.52 mV | 1.58 mV at fs_cold |
+| timing_bitline_peak | at most 5 mV above vdd | 4.25 mV | 4.25 mV at tt |
+| wordline_level_movement | at most 25 mV | 7.5 mV | 9.0 mV at ff_hot |
+| bitline_full_count | at least 0.7 V at 1.08 V | | 0.714 V at fs_cold |
+| bias_stability_loaded, _idle | at most 20 % overshoot | 6.4 %, 0 % | 13.0 % at ff_hot |
+| bias_startup_time | at most 10 us | 3.5 us | 5.2 us at ff_hot |
+| bias_current | at most 2 uA | 1.15 uA | 1.21 uA at ss_cold |
+| trim_step, trim_step_counts | at most 0.8 mV, 0.04 count, ff_hot K = 4 | | 0.69 mV, 0.026 count |
+| trim_range, trim_range_counts | at least 58 mV, 2 counts, ss_cold K = 12 | | 135.9 mV, 6.37 counts |
+| trim_coverage, trim_coverage_coarse | at least 1.15 and 1.0 | 1.266, 1.059 | 1.253 (ff_hot) and 1.057 (sf_hot) |
+| comparator_energy | at most 0.10 pJ at tt | 0.108 pJ, missed | tt only |
+| read_model_step_spread | at most 3 % | 1.71 % | tt only |
 
 The planted fault read_length (read access device at the kit's minimum
 length) fails read_current_sigma, as it must.
 
-CI (.ci/run on a clean clone with an empty HOME) took 72.3 minutes on 8
-cores and 516 CPU-minutes, against 45 minutes and 200 CPU-minutes. A decide
-run takes 14.7 CPU-minutes at tt, K = 8 and 17.4 at ss_cold, K = 12, a
-function run 16.8, one thread each with other runs sharing the machine.
+CI (.ci/run on a clean clone with an empty HOME) took 74.6 minutes on 8
+cores and 572 CPU-minutes, against 45 minutes and 200 CPU-minutes. A decide
+run takes about 15 to 18 CPU-minutes and a function run about 18, one thread
+each with other runs sharing the machine.
 
 ## 4. Set-up
 
