@@ -30,7 +30,9 @@ xrow15 wbl rbl rwl15 vrwl wwl15 wwlb15 fbl15 inc15 vvss vdd vss st13t
 * read bitline capacitor
 * About 0.18 pF of cap_cmim, about 0.27 pF on rbl with the wire, the
 * drains, the precharge devices and the comparator input. With the timing
-* replica's Ct it gives about 24 mV a count at tt for cells at 1.6 uA. The
+* replica's Ct it gives about 24 mV a count at tt, with cells at about
+* 1.0 uA in the window (1.6 uA on cellread, which counts the switch-on
+* charge as well). The
 * step follows the ratio of the two capacitors, the window their ratio to
 * the cell current.
 xcbl    rbl vss cap_cmim w=11u l=11u

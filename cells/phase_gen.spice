@@ -83,8 +83,7 @@ Cw_strobe strobe vss 4f
 * A 6 um NMOS pulls wd1 down slowly after clk rises, which sets the write
 * pulse start about 2 ns late. Its rising edge is fast. Without a write
 * XWD1Q holds wd1 high. Left floating there, wd1 was kicked 0.26 V above vdd
-* by the clock's edge, and a whole-circuit run stopped on 'timestep too
-* small'.
+* by the clock's edge.
 XWD1N wd1  clk wd1f vss sg13_lv_nmos w=0.15u l=6u    as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XWD1E wd1f wen vss  vss sg13_lv_nmos w=0.3u  l=0.13u as=0.102p ad=0.051p ps=1.28u pd=0.64u
 XWD1P wd1  clk vdd  vdd sg13_lv_pmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u

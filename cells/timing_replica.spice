@@ -30,7 +30,9 @@ XPC tbl pre_b vdd vdd sg13_lv_pmos w=0.8u l=0.13u as=0.27p  ad=0.27p  ps=2.28u p
 
 * half-size dummy on the inverted phase
 * It takes back the charge that XPC's gate and channel put on tbl at the
-* release. Without it tbl started each window 9 mV above vdd at tt.
+* release. With a 1.2 um XPC and no dummy tbl started each window 9 mV above
+* vdd at tt. At the present size it overcompensates, leaving tbl about 20 mV
+* low 1 ns after the release, which shortens the window by a few percent.
 XPIN pre  pre_b vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XPIP pre  pre_b vdd vdd sg13_lv_pmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XDM  tbl  pre   tbl vdd sg13_lv_pmos w=0.4u  l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u

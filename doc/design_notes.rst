@@ -511,7 +511,8 @@ were sized for more current than the window needs. The rest came from
 phases that ran whether they were needed or not.
 
 Fix: the level's reference stack carries the reference current once
-instead of twice, so the cells run at about 1.6 uA at tt. The column's
+instead of twice, so the cells run at about 1.6 uA at tt on cellread's
+average (about 1.0 uA of DC current in the window, design review, W1). The column's
 capacitor (11 by 11 um) and Ct (1.75 by 1.75 um) shrank with the current,
 which keeps the step (23.8 mV at tt in the drivers bench) and the window
 (4.3 ns). The precharge devices follow the current, a write enable from the
