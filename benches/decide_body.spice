@@ -54,20 +54,6 @@ xbk3  k3      k3_s  vbench 0 sg13g2_buf_1
 * Circuit under test
 * ----------------------------------------------------------------------------
 
-xlogic clk rst_n k0 k1 k2 k3 dec
-+ wsel0_i wsel1_i wsel2_i wsel3_i wsel4_i wsel5_i wsel6_i wsel7_i
-+ wsel8_i wsel9_i wsel10_i wsel11_i wsel12_i wsel13_i wsel14_i wsel15_i wbit_i
-+ mask0_i mask1_i mask2_i mask3_i mask4_i mask5_i mask6_i mask7_i
-+ mask8_i mask9_i mask10_i mask11_i mask12_i mask13_i mask14_i mask15_i
-+ rep0_i rep1_i rep2_i rep3_i rep4_i rep5_i rep6_i rep7_i
-+ rep8_i rep9_i rep10_i rep11_i
-+ sel_i half_en_i done
-+ trim0_i trim1_i trim2_i trim3_i trim4_i trim5_i trim6_i trim7_i trim8_i trim9_i trim10_i
-+ x0 x1 x2 x3 x4 x5 x6 x7 x8 x9 x10 x11 x12 x13 x14 x15
-+ expect_a phase2_a phase1_a phase0_a
-+ step0_a step1_a step2_a step3_a step4_a step5_a step6_a step7_a step8_a
-+ vbench 0 decide_logic
-
 xcore clk x0 x1 x2 x3 x4 x5 x6 x7 x8 x9 x10 x11 x12 x13 x14 x15
 + wsel0_i wsel1_i wsel2_i wsel3_i wsel4_i wsel5_i wsel6_i wsel7_i
 + wsel8_i wsel9_i wsel10_i wsel11_i wsel12_i wsel13_i wsel14_i wsel15_i wbit_i
@@ -81,6 +67,22 @@ xcore clk x0 x1 x2 x3 x4 x5 x6 x7 x8 x9 x10 x11 x12 x13 x14 x15
 
 * dec loads: one kit buffer and the logic's bridge
 xbdec dec_o dec vbench 0 sg13g2_buf_1
+
+* The bench logic comes after the core, so that the core's mismatch draw
+* does not depend on how many devices the bench logic holds.
+xlogic clk rst_n k0 k1 k2 k3 dec
++ wsel0_i wsel1_i wsel2_i wsel3_i wsel4_i wsel5_i wsel6_i wsel7_i
++ wsel8_i wsel9_i wsel10_i wsel11_i wsel12_i wsel13_i wsel14_i wsel15_i wbit_i
++ mask0_i mask1_i mask2_i mask3_i mask4_i mask5_i mask6_i mask7_i
++ mask8_i mask9_i mask10_i mask11_i mask12_i mask13_i mask14_i mask15_i
++ rep0_i rep1_i rep2_i rep3_i rep4_i rep5_i rep6_i rep7_i
++ rep8_i rep9_i rep10_i rep11_i
++ sel_i half_en_i done
++ trim0_i trim1_i trim2_i trim3_i trim4_i trim5_i trim6_i trim7_i trim8_i trim9_i trim10_i
++ x0 x1 x2 x3 x4 x5 x6 x7 x8 x9 x10 x11 x12 x13 x14 x15
++ expect_a phase2_a phase1_a phase0_a
++ step0_a step1_a step2_a step3_a step4_a step5_a step6_a step7_a step8_a
++ vbench 0 decide_logic
 
 * ----------------------------------------------------------------------------
 * Coupling step on the main bitline
@@ -102,19 +104,45 @@ cstepr 0       xcore.rbl_r 20f
 * Run
 * ----------------------------------------------------------------------------
 
+* Power-up state: every cell of both columns holds 0, so the calibration's
+* first write flips all 32. Without it the operating point sometimes put
+* every cell at its metastable point (q = qb = 0.62 V at tt), and all 32
+* resolved at once on the first clock edge, where the run stopped on
+* 'timestep too small' (design notes).
+.ic v(xcore.xmain.xrow0.q)=0 v(xcore.xmain.xrow0.qb)={vcal} v(xcore.xmain.xrow1.q)=0 v(xcore.xmain.xrow1.qb)={vcal}
+.ic v(xcore.xmain.xrow2.q)=0 v(xcore.xmain.xrow2.qb)={vcal} v(xcore.xmain.xrow3.q)=0 v(xcore.xmain.xrow3.qb)={vcal}
+.ic v(xcore.xmain.xrow4.q)=0 v(xcore.xmain.xrow4.qb)={vcal} v(xcore.xmain.xrow5.q)=0 v(xcore.xmain.xrow5.qb)={vcal}
+.ic v(xcore.xmain.xrow6.q)=0 v(xcore.xmain.xrow6.qb)={vcal} v(xcore.xmain.xrow7.q)=0 v(xcore.xmain.xrow7.qb)={vcal}
+.ic v(xcore.xmain.xrow8.q)=0 v(xcore.xmain.xrow8.qb)={vcal} v(xcore.xmain.xrow9.q)=0 v(xcore.xmain.xrow9.qb)={vcal}
+.ic v(xcore.xmain.xrow10.q)=0 v(xcore.xmain.xrow10.qb)={vcal} v(xcore.xmain.xrow11.q)=0 v(xcore.xmain.xrow11.qb)={vcal}
+.ic v(xcore.xmain.xrow12.q)=0 v(xcore.xmain.xrow12.qb)={vcal} v(xcore.xmain.xrow13.q)=0 v(xcore.xmain.xrow13.qb)={vcal}
+.ic v(xcore.xmain.xrow14.q)=0 v(xcore.xmain.xrow14.qb)={vcal} v(xcore.xmain.xrow15.q)=0 v(xcore.xmain.xrow15.qb)={vcal}
+.ic v(xcore.xrep.xrow0.q)=0 v(xcore.xrep.xrow0.qb)={vcal} v(xcore.xrep.xrow1.q)=0 v(xcore.xrep.xrow1.qb)={vcal}
+.ic v(xcore.xrep.xrow2.q)=0 v(xcore.xrep.xrow2.qb)={vcal} v(xcore.xrep.xrow3.q)=0 v(xcore.xrep.xrow3.qb)={vcal}
+.ic v(xcore.xrep.xrow4.q)=0 v(xcore.xrep.xrow4.qb)={vcal} v(xcore.xrep.xrow5.q)=0 v(xcore.xrep.xrow5.qb)={vcal}
+.ic v(xcore.xrep.xrow6.q)=0 v(xcore.xrep.xrow6.qb)={vcal} v(xcore.xrep.xrow7.q)=0 v(xcore.xrep.xrow7.qb)={vcal}
+.ic v(xcore.xrep.xrow8.q)=0 v(xcore.xrep.xrow8.qb)={vcal} v(xcore.xrep.xrow9.q)=0 v(xcore.xrep.xrow9.qb)={vcal}
+.ic v(xcore.xrep.xrow10.q)=0 v(xcore.xrep.xrow10.qb)={vcal} v(xcore.xrep.xrow11.q)=0 v(xcore.xrep.xrow11.qb)={vcal}
+.ic v(xcore.xrep.xrow12.q)=0 v(xcore.xrep.xrow12.qb)={vcal} v(xcore.xrep.xrow13.q)=0 v(xcore.xrep.xrow13.qb)={vcal}
+.ic v(xcore.xrep.xrow14.q)=0 v(xcore.xrep.xrow14.qb)={vcal} v(xcore.xrep.xrow15.q)=0 v(xcore.xrep.xrow15.qb)={vcal}
+
 .save v(clk) v(rst_n) v(done) v(dec) v(xcore.strobe) v(xcore.rbl_m) v(xcore.rbl_r)
 + v(expect_a) v(phase2_a) v(phase1_a) v(phase0_a) v(vdd) v(vfbsrc) i(vdd_a) i(vfb_s)
 + v(trim0_i) v(trim1_i) v(trim2_i) v(trim3_i) v(trim4_i) v(trim5_i) v(trim6_i) v(trim7_i)
 + v(trim8_i) v(trim9_i) v(trim10_i)
 
-* ngspice's own Sparse 1.3 solver: with KLU a draw at sf_hot, K = 12, stopped
-* on 'timestep too small' in the first calibration write and ran through
-* with Sparse (design notes, note 33)
-.tran 0.5n {(done_cycles + 30) * period}
+* After done: nine trimmed search cycles, nine untrimmed and eight decisions;
+* the run ends half a cycle after the rising edge that latches the last one.
+* ngspice's own Sparse 1.3 solver: KLU gained about 2 % here, and with it
+* the operating point once left every cell metastable (see the power-up
+* state above)
+.tran 0.5n {(done_cycles + 28.5) * period}
 
 .control
 * d_cosim and its bridges cut trtol to 1 for the whole deck; 7 is ngspice's
-* default and keeps the analog step count reasonable
+* default. At 20 the evaluation window jittered by 0.1 to 0.2 ns from cycle
+* to cycle, which moved the bitlines by up to 6 mV and the decide bench's
+* count step by 22 % (design notes, run cost).
 set xtrtol=7
 * 1 TOhm from every node to ground and a 0.5 ns step: with a 1 ns step the
 * whole circuit stopped on 'timestep too small' (design notes, note 13)

@@ -88,8 +88,12 @@ XWD1N wd1  clk wd1f vss sg13_lv_nmos w=0.15u l=6u    as=0.051p ad=0.051p ps=0.98
 XWD1E wd1f wen vss  vss sg13_lv_nmos w=0.3u  l=0.13u as=0.102p ad=0.051p ps=1.28u pd=0.64u
 XWD1P wd1  clk vdd  vdd sg13_lv_pmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XWD1Q wd1  wen vdd  vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XWD2N wd2 wd1 vss vss sg13_lv_nmos w=0.3u  l=0.5u  as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XWD2P wd2 wd1 vdd vdd sg13_lv_pmos w=0.3u  l=0.5u  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* wd1 falls over about 2 ns; a minimum-length inverter squares it up, so
+* the NAND below sees a fast wd2. With L = 0.5 um here, wd2 rose slowly into
+* the NAND's stack and some draws stopped on 'timestep too small' just as
+* wd2 passed 0.35 V, in the first calibration write (design notes).
+XWD2N wd2 wd1 vss vss sg13_lv_nmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XWD2P wd2 wd1 vdd vdd sg13_lv_pmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * and of clk, delayed clk and the write enable
 XWP1 wpb clk vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u

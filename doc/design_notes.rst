@@ -589,8 +589,8 @@ show the series nodes of the write enable's NOR4 stacks 0.13 to 0.17 V above
 vdd and those of its NAND4 stack 0.21 to 0.26 V below ground, kicked there
 when all sixteen row selects and then the four NOR outputs switched at once,
 while the write pulse's NAND3 was switching. The forward-biased junctions
-are the suspect, not yet shown. A tree of two-input gates, which has no
-stacked node that all inputs isolate at once, is the fix to try.
+were the suspect. The tree of two-input gates tried next did not remove the
+stop; note 36 has the cause that was found.
 
 34. Comparator energy above its share
 =====================================
@@ -634,3 +634,89 @@ Fix: the read stage starts the clock high, and the periodic stage uses gear.
 All six runs then met their rows in about 2.5 minutes each. At tt, K = 12
 and ff_hot, K = 4, coverage, step and energy came within 1 % of CI's run on
 the earlier read path.
+
+36. Whole circuit stopped as the first write pulse began
+========================================================
+
+Seen: decide bench, the first calibration write, which writes all sixteen
+rows of both columns at once: 'timestep too small' at 82.6 to 83.1 ns. It
+came in CI's sf_hot, K = 8, draw 2 (note 33), in draw 1 once the write
+enable was redrawn as a tree of two-input gates, and at tt, K = 8 once the
+bench logic moved after the core in the deck, which changes the draw. Both
+solvers stopped at the same time point. In every case wd2, the write-pulse
+delay's second stage, was rising through 0.32 to 0.35 V into the pulse's
+NAND3, and wd1 had stood up to 0.44 V above vdd since the write enable
+pulled the 6 um pull-down's source to ground.
+
+Cause: the slow rise of wd2 into the NAND3's stack. wd1 falls over about
+2 ns by design, and the 0.5 um inverter that restored it passed a slow edge
+on. Copies of the stopped decks, each run to 90 or 120 ns: with that
+inverter at 0.13 um, every stopped draw ran through (sf_hot draws 1 and 2,
+the tt draw); with wd2 held low, or the NAND's wd2 input tied, the tt draw
+ran through too; the tree of two-input gates did not help, and its own series
+nodes were kicked as far as the NOR4's.
+
+Also checked, because the kit's model is quasi-static: the 6 um pull-down
+and the 3.5 um precharge-hold pull-up drawn as six 1 um and seven 0.5 um
+sections (sf_hot, draw 1, to 120 ns). wd1 then stayed within 0.03 V of vdd,
+so its 0.44 V kick is the quasi-static model's; the write pulse began
+1.1 ns later (84.2 against 83.1 ns), part of it from the short sections'
+own parameters; the hold, from the clock's fall to pre_b's rise, moved
+from 3.32 to 3.40 ns. Nothing rests on the pulse's start beyond coming
+after the row selects have settled. The sections were not kept: their
+internal nodes, which have no junction, were kicked up to 0.8 V above vdd
+when the devices turned off, and a tt draw with them stopped at 586.7 ns.
+
+Fix: the inverter after wd1 at the minimum length, 0.13 um.
+
+37. Every cell left at its metastable point by the operating point
+==================================================================
+
+Seen: decide bench, tt, K = 8, draw 2, with the KLU solver and trtol 20:
+'timestep too small' at 20.8 ns, on the first falling clock edge. Its
+waveforms show q = qb = 0.60 to 0.66 V in all 32 cells from t = 0 until
+20.5 ns, and all 32 resolving at once, at 6.5 V/ns, as the word lines rose.
+
+Cause: a cross-coupled cell has three operating points, and nothing in the
+whole-circuit decks chose one; which one the solver found depended on the
+solver and the draw. With Sparse 1.3 the draws read here had found q = 0.
+
+Fix: the decide, function and step decks set a power-up state with .ic:
+q = 0 and qb = vdd in every cell of both columns, so the calibration's first
+write flips all 32 cells, the hardest case for the write.
+
+38. Run cost, fourth attempt
+============================
+
+Seen: CI's run took 572 CPU-minutes (limit 200); a decide run takes about
+14 to 18 CPU-minutes (limit 5) and a function run about 18 (limit 6).
+
+Measured on one deck, tt, K = 8, draw 1, run to 300 ns, CPU seconds: 115.8
+as it stood; 87.6 with the bench logic's 75 output inverters replaced by
+the bridges' own edges, 93.7 with the 11 on the trim lines kept; 94.9 with
+trtol 20 in place of 7; 102.8 with KLU in place of Sparse 1.3; 61.8 with
+all three; a 1 ns largest step gained nothing; trtol 50 stopped at 82.7 ns.
+Of the load, 80 % is device evaluation, at about 4 Newton iterations a time
+point and 23 % of time points rejected.
+
+Against the tight setting (full decide runs, same netlist, both draws
+started together): trtol 20 with KLU moved main minus replica at the strobe
+by at most 0.4 mV, but the evaluation window jittered by 0.1 to 0.2 ns from
+cycle to cycle, so the frozen bitline levels moved by up to 6 mV at tt. The
+decide bench compares levels of different cycles, and its count step at
+tt, draw 1, read 16.7 mV against 21.6 mV, giving a threshold error of
++0.109 against +0.012 count; at ss_cold, K = 12, draw 1 the error moved from
+-0.015 to -0.024 count and the mid-scale error from +0.110 to +0.043. Both
+are over the 0.01 count allowed, so the tolerance stays. KLU alone gained
+about 2 % once the inverters were gone, and is not used.
+
+Fix kept: the logic's lines that drive only CMOS gates take the bridge's
+50 ps edge, and the trim lines keep a kit inverter each, because their
+edges inject charge into the trim bank's floating nodes (128 devices fewer
+in every whole-circuit run, about 15 % of a decide run's CPU time under CI's
+load); the decide run ends half a cycle after its last decision instead of
+two cycles later. The bench logic sits after the core in the decide decks,
+so that its device count no longer moves the core's mismatch draw. A decide
+run then took 14 to 15 CPU-minutes with eight runs sharing the machine, so
+the row stays in signoff/pending.
+

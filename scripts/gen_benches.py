@@ -50,6 +50,17 @@ def schedule():
     return plan
 
 
+def power_up_state(core, supply):
+    """.ic lines that start every cell of both columns at q = 0."""
+    lines = []
+    for column in ("xmain", "xrep"):
+        for row in range(0, 16, 2):
+            path = f"{core}.{column}" if core else column
+            lines.append(".ic " + " ".join(f"v({path}.xrow{r}.q)=0 v({path}.xrow{r}.qb)={supply}"
+                                           for r in (row, row + 1)))
+    return lines
+
+
 class Pwl:
     def __init__(self, start=0):
         self.points = [(0.0, start)]
@@ -103,9 +114,7 @@ def deck():
            ".include ../cells/algaro_core.spice",
            ".include ../cells/algaro.spice",
            "",
-           "* ngspice's own Sparse 1.3 solver, as in the decide decks: KLU took 81 s",
-           "* where Sparse took 91 s on this deck to 300 ns at tt, but a decide draw that",
-           "* stopped with KLU in the first calibration write ran through with Sparse",
+           "* ngspice's own Sparse 1.3 solver, as in the decide decks",
            "",
            "* supplies: analog vdd, bench and logic rail vbench, vfb through 10 kOhm",
            "vdd_a  vdd    0 {vdd}",
@@ -133,12 +142,16 @@ def deck():
             "xbdec dec_o dec vbench 0 sg13g2_buf_1",
             "xbdone done_o done vbench 0 sg13g2_buf_1",
             "",
+            "* power-up state: every cell holds 0, as in the decide decks, so the",
+            "* operating point never leaves the cells at their metastable point",
+            *power_up_state("xdut.xcore", "{vdd}"),
+            "",
             ".save v(vdd) v(dec) v(done) v(clk) v(xdut.xcore.strobe) v(xdut.xcore.rbl_m) v(xdut.xcore.rbl_r)",
             "",
             *READ_POINT,
             ".control",
             "* d_cosim and its bridges cut trtol to 1 for the whole deck; 7 is",
-            "* ngspice's default and keeps the analog step count reasonable",
+            "* ngspice's default, as in the decide decks",
             "set xtrtol=7",
             "* 1 TOhm from every node to ground and a 0.5 ns step: with a 1 ns",
             "* step the whole circuit stopped on 'timestep too small' (design",
@@ -258,11 +271,14 @@ def step_deck():
     out += wrap(["xtrim", "dm", "dr"] + ["0"] * 10 + ["trim10", "vdd", "0", "trim_bank"])
     out += ["xlatch outm outr dec decb vdd 0 sr_latch",
             "xbdec dec_o dec vbench 0 sg13g2_buf_1", "",
+            "* power-up state: every cell holds 0 until the first cycle's write,",
+            "* as in the whole-circuit decks",
+            *power_up_state("", "{vdd}"), "",
             ".save v(vdd) v(strobe) v(rbl_m)", "",
             *READ_POINT,
             ".control",
-            "* trapezoidal integration as in the whole-circuit decks: with gear the",
-            "* core stopped on 'timestep too small' at fs_cold. The 0.2 ns largest",
+            "* trapezoidal integration: with gear the core stopped on 'timestep too",
+            "* small' at fs_cold. The 0.2 ns largest",
             "* step keeps the strobe's crossing from being read across the kickback.",
             "option method=trap",
             f"tran 1n {stop:g}n 0 0.2n"]

@@ -103,20 +103,27 @@ def top():
     out = [banner("algaro.spice", "Algaro top level with its calibration logic"), ""]
     out.append(wrap([".subckt algaro"] + ports))
     out.append("""
-* The logic runs in Icarus through d_cosim. Its outputs are buffered by kit
-* cells on the logic rail vlogic, which the bench keeps apart from vdd.
+* The logic runs in Icarus through d_cosim. The trim lines leave it through
+* kit inverters on the logic rail vlogic, which the bench keeps apart from
+* vdd: their edges inject charge into the trim bank's floating nodes, so
+* they get a real output stage. The other lines drive CMOS gates only and
+* take the bridge's 50 ps edge, which saves 128 devices in every
+* whole-circuit run (design notes).
 """)
     out.append(BRIDGES.format(prefix="ctrl"))
     out.append('.model ctrl_cosim d_cosim simulation="ivlng" delay=20p sim_args=["$ROOT/build/rtl/algaro_ctrl.vvp"]')
     out.append(wrap(["actl_in", "["] + CTRL_IN + ["]", "["] + [f"{n}_b" for n in CTRL_IN] + ["]", "ctrl_adc"]))
     out.append(wrap(["actl", "["] + [f"{n}_b" for n in CTRL_IN] + ["]", "["] + [f"{n}_q" for n in CTRL_OUT]
                     + ["]", "null", "ctrl_cosim"]))
-    out.append(wrap(["actl_out", "["] + [f"{n}_q" for n in CTRL_OUT] + ["]", "["] + [f"{n}_d" for n in CTRL_OUT]
+    staged = [n for n in CTRL_OUT if n.startswith("trim")]
+    direct = [n for n in CTRL_OUT if not n.startswith("trim")]
+    out.append(wrap(["actl_out", "["] + [f"{n}_q" for n in direct] + ["]", "["]
+                    + [n if n == "done" else f"{n}_i" for n in direct] + ["]", "ctrl_dac"]))
+    out.append(wrap(["actl_trim", "["] + [f"{n}_q" for n in staged] + ["]", "["] + [f"{n}_d" for n in staged]
                     + ["]", "ctrl_dacn"]))
-    out.append("\n* logic output stages")
-    for name in CTRL_OUT:
-        target = name if name == "done" else f"{name}_i"
-        out.append(f"xb_{name} {target} {name}_d vlogic vss sg13g2_inv_1")
+    out.append("\n* trim output stages")
+    for name in staged:
+        out.append(f"xb_{name} {name}_i {name}_d vlogic vss sg13g2_inv_1")
     core_pins = []
     for p in CORE_PORTS:
         if p in ("clk", "dec", "vfb", "vdd", "vss") or p.startswith("x"):
@@ -142,24 +149,28 @@ def decide_logic():
         + bus("x") + [f"{m}_a" for m in mark_ports] + ["vlogic", "vss"]
     out = [banner("decide_logic.spice", "Bench logic of the decide testbench"), ""]
     out.append("* Bench only: calibration logic, stimulus, trim hold and threshold search")
-    out.append("* in one d_cosim instance, outputs buffered on the logic rail.")
+    out.append("* in one d_cosim instance; trim lines buffered on the logic rail as in the top level.")
     out.append(wrap([".subckt decide_logic"] + ports))
     out.append(BRIDGES.format(prefix="dl"))
     out.append('.model dl_cosim d_cosim simulation="ivlng" delay=20p sim_args=["$ROOT/build/benches/tb_decide.vvp"]')
     out.append(wrap(["adl_in", "["] + ins + ["]", "["] + [f"{n}_b" for n in ins] + ["]", "dl_adc"]))
     q = [f"{n}_q" for n in outs + marks]
     out.append(wrap(["adl", "["] + [f"{n}_b" for n in ins] + ["]", "["] + q + ["]", "null", "dl_cosim"]))
-    out.append(wrap(["adl_out", "["] + [f"{n}_q" for n in outs] + ["]", "["] + [f"{n}_d" for n in outs]
+    staged = [n for n in outs if n.startswith("trim")]
+    direct = [n for n in outs if not n.startswith("trim")]
+
+    def target(name):
+        return name if name == "done" or name.startswith("x") else f"{name}_i"
+
+    out.append(wrap(["adl_out", "["] + [f"{n}_q" for n in direct] + ["]", "["] + [target(n) for n in direct]
+                    + ["]", "dl_dac"]))
+    out.append(wrap(["adl_trim", "["] + [f"{n}_q" for n in staged] + ["]", "["] + [f"{n}_d" for n in staged]
                     + ["]", "dl_dacn"]))
     out.append(wrap(["adl_mark", "["] + [f"{n}_q" for n in marks] + ["]", "["] + [f"{m}_a" for m in marks]
                     + ["]", "dl_dac"]))
-    out.append("\n* output stages")
-    for name in outs:
-        if name.startswith("x"):
-            target = name
-        else:
-            target = name if name == "done" else f"{name}_i"
-        out.append(f"xb_{name} {target} {name}_d vlogic vss sg13g2_inv_1")
+    out.append("\n* trim output stages, as in the product's top level")
+    for name in staged:
+        out.append(f"xb_{name} {target(name)} {name}_d vlogic vss sg13g2_inv_1")
     out.append(".ends decide_logic\n")
     return "\n".join(out)
 
