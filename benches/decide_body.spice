@@ -136,7 +136,7 @@ cstepr 0       xcore.rbl_r 20f
 * ngspice's own Sparse 1.3 solver: KLU gained about 2 % here, and with it
 * the operating point once left every cell metastable (see the power-up
 * state above)
-.tran 0.5n {(done_cycles + 28.5) * period}
+.tran 0.2n {(done_cycles + 28.5) * period}
 
 .control
 * d_cosim and its bridges cut trtol to 1 for the whole deck; 7 is ngspice's
@@ -144,8 +144,10 @@ cstepr 0       xcore.rbl_r 20f
 * to cycle, which moved the bitlines by up to 6 mV and the decide bench's
 * count step by 22 % (design notes, run cost).
 set xtrtol=7
-* 1 TOhm from every node to ground and a 0.5 ns step: with a 1 ns step the
-* whole circuit stopped on 'timestep too small' (design notes, note 13)
+* 1 TOhm from every node to ground and a 0.2 ns largest step: with 1 ns the
+* whole circuit stopped on 'timestep too small' (design notes, note 13), and
+* with 0.5 ns two sf_hot draws stopped, one where a 0.5 ns step met the
+* timing detector's trip and one in the first write (note 40)
 option rshunt=1e12
 set wr_singlescale
 set wr_vecnames

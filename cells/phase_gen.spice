@@ -80,27 +80,37 @@ Cw_strobe strobe vss 4f
 * ============================================================================
 
 * delayed clk and write enable, slow falling edge only
-* A 6 um NMOS pulls wd1 down slowly after clk rises, which sets the write
-* pulse start about 2 ns late. Its rising edge is fast. Without a write
+* An 8 um NMOS pulls wd1 down slowly after clk rises, which sets the write
+* pulse start 2.6 to 3.2 ns late (drivers bench, tt, ff_hot, ss_cold), after
+* the logic's write outputs have settled. Its rising edge is fast. Without a write
 * XWD1Q holds wd1 high. Left floating there, wd1 was kicked 0.26 V above vdd
 * by the clock's edge.
-XWD1N wd1  clk wd1f vss sg13_lv_nmos w=0.15u l=6u    as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XWD1N wd1  clk wd1f vss sg13_lv_nmos w=0.15u l=8u    as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XWD1E wd1f wen vss  vss sg13_lv_nmos w=0.3u  l=0.13u as=0.102p ad=0.051p ps=1.28u pd=0.64u
 XWD1P wd1  clk vdd  vdd sg13_lv_pmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XWD1Q wd1  wen vdd  vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* wd1 falls over about 2 ns; a minimum-length inverter squares it up, so
-* the NAND below sees a fast wd2. With L = 0.5 um here, wd2 rose slowly into
-* the NAND's stack and some draws stopped on 'timestep too small' just as
-* wd2 passed 0.35 V, in the first calibration write (design notes).
-XWD2N wd2 wd1 vss vss sg13_lv_nmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XWD2P wd2 wd1 vdd vdd sg13_lv_pmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XWD2N wd2 wd1 vss vss sg13_lv_nmos w=0.3u  l=0.5u  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XWD2P wd2 wd1 vdd vdd sg13_lv_pmos w=0.3u  l=0.5u  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* wd2 rises slowly, following wd1; two minimum-length inverters square it
+* up, so the NAND below sees a fast edge. With the slow wd2 on the NAND's
+* stack some draws stopped on 'timestep too small' just as wd2 passed
+* 0.35 V, in the first calibration write. A minimum-length wd2 inverter
+* alone also ran through, but moved the pulse's start from 2.4 to 3.0 ns
+* after the clock to 1.0 to 1.5 ns, inside the logic's 2 ns for its write
+* outputs; the pull-down went from 6 to 8 um to win back the buffers' and
+* the short trip's time (design notes).
+XWD3N wd3 wd2 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XWD3P wd3 wd2 vdd vdd sg13_lv_pmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XWD4N wd4 wd3 vss vss sg13_lv_nmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XWD4P wd4 wd3 vdd vdd sg13_lv_pmos w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * and of clk, delayed clk and the write enable
 XWP1 wpb clk vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XWP2 wpb wd2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XWP2 wpb wd4 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XWP3 wpb wen vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XWN1 wpb clk wn1 vss sg13_lv_nmos w=0.5u l=0.13u as=0.085p ad=0.17p  ps=0.84u pd=1.68u
-XWN2 wn1 wd2 wn2 vss sg13_lv_nmos w=0.5u l=0.13u as=0.085p ad=0.085p ps=0.84u pd=0.84u
+XWN2 wn1 wd4 wn2 vss sg13_lv_nmos w=0.5u l=0.13u as=0.085p ad=0.085p ps=0.84u pd=0.84u
 XWN3 wn2 wen vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p  ad=0.085p ps=1.68u pd=0.84u
 
 XWBN wp wpb vss vss sg13_lv_nmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u

@@ -667,7 +667,17 @@ after the row selects have settled. The sections were not kept: their
 internal nodes, which have no junction, were kicked up to 0.8 V above vdd
 when the devices turned off, and a tt draw with them stopped at 586.7 ns.
 
-Fix: the inverter after wd1 at the minimum length, 0.13 um.
+Fix: first the inverter after wd1 at the minimum length, 0.13 um. Its
+lower delay and earlier trip moved the write pulse's start from 2.4 to
+3.0 ns after the clock to 1.0 to 1.5 ns (make crossings, drivers bench),
+inside the 2 ns that the logic has for its write outputs. Kept instead: the
+0.5 um inverter as before, two minimum-length inverters after it, so the
+NAND3 sees a fast edge, and the pull-down at 8 um in place of 6 um; the
+pulse then starts 2.60 ns after the clock at tt, 2.69 ns at ff_hot and
+3.18 ns at ss_cold (drivers bench). The three stopped decks, with the
+buffered stage and the 6 um pull-down in them, ran through to 120 ns; the
+added devices change the later devices' draws, so they are no longer the
+same draws.
 
 37. Every cell left at its metastable point by the operating point
 ==================================================================
@@ -719,4 +729,44 @@ two cycles later. The bench logic sits after the core in the decide decks,
 so that its device count no longer moves the core's mismatch draw. A decide
 run then took 14 to 15 CPU-minutes with eight runs sharing the machine, so
 the row stays in signoff/pending.
+
+39. Crossing corners on the present circuit
+===========================================
+
+Seen: ``make crossings`` again, on commit bb5014f (doc/crossings.txt,
+schematic, nominal devices), which has the minimum-length write-delay
+inverter of note 36's first fix; its drivers lines show that stage's early
+write pulse. Slow and cold at 1.32 V and fast and hot at
+1.08 V met every row of hold, cellread, drivers, step, noise and the
+comparator except the readout-noise stretch row, and the comparator's
+energy at 1.32 V (0.143 pJ at ss_cold; the row is set at tt). With the
+passives opposite the transistors the misses of note 28 remain: at ss_cold
+with fast passives the window is 2.52 ns (3 to 8 ns), count 16 sits at
+0.638 V (0.7 V) and the comparator bench at K = 4 stopped on 'timestep too
+small' at its input node; at ff_hot with slow passives the window is
+12.0 ns and the trim step 0.87 mV (0.8 mV). The timing line's peak, 21.6 mV
+in note 28, is now 3.3 to 4.7 mV (5 mV) at every crossing, and the
+comparator's read stage found its operating point at ss_cold at 1.32 V.
+
+Cause: as in note 28, the level's reference current follows the rhigh
+resistor and the window's capacitors follow the capacitor corner.
+
+Fix: none yet; the misses stay listed in signoff/pending.
+
+40. Stops at a 0.5 ns largest step
+==================================
+
+Seen: decide bench, sf_hot, K = 8, after the write-pulse stage of note 36
+gained its two buffers (which changes every later device's draw): draw 1
+stopped on 'timestep too small' at 147.8 ns and draw 2 at 83.7 ns, as the
+first write pulse began. In draw 1 the simulator had taken 0.5 ns steps
+while the timing bitline ramped down to the detector's threshold, and the
+step that met the trip, where the detector, the evaluate gate and the
+detector's footer close a regenerative loop, never converged. The
+function bench at ss_cold stopped at 1243 ns ('trouble with node rbl_m').
+
+Cause: the largest step. Copies of both stopped decks ran through with a
+0.2 ns or 0.1 ns largest step, to 170 ns and 100 ns.
+
+Fix: the decide and function decks take 0.2 ns as their largest step.
 

@@ -134,8 +134,10 @@ cases that are still open stand in signoff/pending under the key given.
      - The search runs one fine search for every row set of a partition in
        which each main row counts equally, at every K, and takes the mean
        (tests/test_search.py, gradient and random row offsets at K = 4, 7,
-       8 and 12). The whole-circuit decide bench has not been run at K = 7
-       (review_rotation_average in signoff/pending).
+       8 and 12). The whole-circuit decide bench at tt, K = 7, both draws,
+       on commit bb5014f (signoff sim): +0.036 and -0.007 count after
+       calibration, +0.191 and -0.342 with the trim at mid-scale, done at
+       72 cycles, 100 % right.
    * - S2
      - The read access device's channel transit time, L^2/(mu Vov), against
        Teval/3. A device large enough for 2% sigma may not reach its DC
@@ -389,8 +391,9 @@ are kept below with their status.
        0.1 count for a 3 sigma offset at ff_hot. Temperature moves the step
        by under 0.5 %.
      - Open. A trim in the charge domain or a trip level that does not
-       follow vdd is the fix to try; the drift record is of the earlier
-       circuit.
+       follow vdd is the fix to try. make drift on commit bb5014f: -0.069,
+       -0.101 and -0.064 count at tt, ss_cold and ff_hot, K = 8, nominal
+       devices (doc/drift.txt).
      - review_trim_drift in signoff/pending
    * - W3
      - serious
@@ -439,7 +442,9 @@ are kept below with their status.
      - No floating node that can flip the detector was found, and the write
        pulse starts 2.4 to 3.0 ns after the clock in a write cycle and stays
        below 0.2 mV without one, at every corner.
-     - None needed.
+     - None needed. The write-pulse stage changed after this review
+       (design notes, note 36); the pulse now starts 2.60, 2.69 and
+       3.18 ns after the clock at tt, ff_hot and ss_cold.
      - drivers
    * - W11
      - note
