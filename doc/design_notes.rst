@@ -726,9 +726,12 @@ edges inject charge into the trim bank's floating nodes (128 devices fewer
 in every whole-circuit run, about 15 % of a decide run's CPU time under CI's
 load); the decide run ends half a cycle after its last decision instead of
 two cycles later. The bench logic sits after the core in the decide decks,
-so that its device count no longer moves the core's mismatch draw. A decide
-run then took 14 to 15 CPU-minutes with eight runs sharing the machine, so
-the row stays in signoff/pending.
+so that its device count no longer moves the core's mismatch draw. CI's run
+of commit 78ca47e, which also has the 0.2 ns largest step of note 40, took
+66.0 minutes on 8 cores and 501 CPU-minutes (572 before); a decide run took
+11.6 minutes on average, a function run 13.4 and a 50 MHz decide run 8.7,
+one thread each with eight sharing the machine. The row stays in
+signoff/pending.
 
 39. Crossing corners on the present circuit
 ===========================================
@@ -769,4 +772,28 @@ Cause: the largest step. Copies of both stopped decks ran through with a
 0.2 ns or 0.1 ns largest step, to 170 ns and 100 ns.
 
 Fix: the decide and function decks take 0.2 ns as their largest step.
+
+41. The 0.5 um write-delay inverter and the first write, once more
+==================================================================
+
+Seen: CI's run of commit 78ca47e: ff_hot, K = 4 and K = 12, draw 1 both
+stopped on 'timestep too small' at 82.97 ns, as wd2 rose through 0.6 V just
+before the first write pulse; K = 8, draw 1, whose run is shorter and so
+steps on another time grid, ran through. A copy of the stopped K = 12 deck
+stopped at the same time point; the same deck with only the 0.5 um inverter
+after wd1 at 0.13 um ran through to 120 ns.
+
+Cause: not found in the circuit. In every stop of notes 33, 36 and 40 that
+came in the first write, the 0.5 um inverter after wd1 was switching, and
+with that inverter at 0.13 um every deck tried ran through (twelve runs at
+tt, sf_hot and ff_hot, four of them whole decide runs). wd1 also stands 0.45 V above vdd at ff_hot after the write
+enable's rise, the quasi-static kick of note 36, larger with the 8 um
+pull-down.
+
+Fix to try: the inverter after wd1 at 0.13 um, as in note 36's first fix,
+and the pulse's delay won back from the pull-down and the inverter's trip
+(a 9 um pull-down with a trip lowered by a 0.6/0.15 um inverter gave the
+pulse 1.88 ns after the clock at tt, drivers bench). Not made in this
+commit: the decide rows that the two draws leave without a figure are in
+signoff/pending.
 

@@ -66,18 +66,19 @@ figures at tt, two mismatch draws each, are given in section 2.
      - Draw 1 (pJ)
      - Draw 2 (pJ)
    * - 4
-     - 0.646
-     - 0.648
+     - 0.649
+     - 0.651
    * - 8
-     - 0.806
      - 0.805
+     - 0.806
    * - 12
      - 0.962
-     - 0.961
+     - 0.962
 
 The table gives CI's run of the decide bench at tt (``signoff run
-signoff/algaro.toml``, schematic, commit of this document's circuit). The
-block estimate of section 1 reads about 6 % high at K = 12.
+signoff/algaro.toml``, schematic, commit 78ca47e). The block estimate of
+section 1, made on an earlier commit with the same read path, reads about
+6 % high at K = 12.
 
 3. What changed since the first circuit
 =======================================

@@ -71,53 +71,64 @@ The top level, `algaro` in cells/algaro.spice, has these ports.
 The table gives each row of the specification at the typical corner (tt,
 1.2 V, 27 C) and at its worst corner, from schematic netlists with ngspice in
 one run of CI on a clean clone (`signoff run signoff/algaro.toml`, the run
-of commit abbb654; the commits after it change only the documents and
-signoff/pending). No part is drawn yet, so no figure
-comes from an extracted layout. Rows that are not met, and the parts not
-built yet, are listed in signoff/pending.
+of commit 78ca47e; the commits after it change only the documents and
+signoff/pending). No part is drawn yet, so no figure comes from an extracted
+layout. Rows that are not met, and the parts not built yet, are listed in
+signoff/pending.
 
 | Row | Limit | tt | Worst corner |
 |---|---|---|---|
 | function_typical, function | 100 % | 100 % | 100 % at all five corners |
-| threshold_error | within +-0.2 count at K = 4, 8, 12 | -0.029 to +0.050 count | -0.029 to +0.089 (ss_cold, K = 12) over the 29 runs that ran; sf_hot K = 8 draw 2 stops on 'timestep too small' (pending) |
-| threshold_error_untrimmed | reported | 0.16 to 0.37 count in size | 0.07 to 0.51 count in size; calibration lowered the error in 28 of the 29 runs |
+| threshold_error | within +-0.2 count at K = 4, 8, 12 | -0.015 to +0.051 count | -0.016 (fs_cold, K = 12) to +0.062 (ss_cold, K = 8) over the 28 runs that ran; ff_hot draw 1 at K = 4 and 12 stops on 'timestep too small' in the first write (pending) |
+| threshold_error_untrimmed | reported | +0.12 to +0.44 count | +0.02 to +0.48 count; calibration lowered the error in all 28 runs |
 | calibration_done | at most 100 cycles | 22 (K = 8), 28 (K = 4, 12) | the same in every run that ran |
 | decisions | 100 % | 100 % | 100 % in every run that ran |
 | energy | at most 1.0 pJ at tt | 0.65 / 0.81 / 0.96 pJ at K = 4 / 8 / 12 | tt only |
-| read_current_sigma | at most 0.02 of a count | 0.0153 | 0.0164 at ss_cold (30 draws a corner); see the design review, W1 |
-| bitline_step | at least 20 mV | 23.33 mV | 21.07 mV at sf_hot |
+| read_current_sigma | at most 0.02 of a count | 0.0153 | 0.0163 at ss_cold (30 draws a corner); see the design review, W1 |
+| bitline_step | at least 20 mV | 23.34 mV | 21.09 mV at sf_hot |
 | readout_noise | at most 1.5 mV | 0.99 mV | 1.27 mV at ff_hot (.noise estimate) |
 | readout_noise_stretch | at most 0.8 mV (stretch) | 0.99 mV, missed | 1.27 mV at ff_hot |
-| hold_margin | at least 150 mV at 1.08 V | 452 mV | 374 mV at ff_hot (least of 30 draws) |
+| hold_margin | at least 150 mV at 1.08 V | 428 mV | 374 mV at ff_hot (least of 30 draws) |
 | decisions_50mhz | 100 % at K = 12 (stretch) | no figure | no figure at any corner (pending) |
 | model_bitline, logic_bench, logic_bench_checks, reset_test, flow_*, column_area | see the specification | not built yet | signoff/pending |
+
+The threshold error of every decide run, in counts, after calibration and
+(in brackets) with the trim at mid-scale, draw 1 / draw 2:
+
+| Corner | K = 4 | K = 8 | K = 12 |
+|---|---|---|---|
+| tt | +0.035 (+0.44) / -0.005 (+0.28) | +0.016 (+0.23) / +0.040 (+0.24) | +0.051 (+0.17) / -0.015 (+0.12) |
+| ss_cold | +0.024 (+0.47) / -0.001 (+0.15) | +0.001 (+0.24) / +0.062 (+0.13) | +0.048 (+0.13) / -0.006 (+0.02) |
+| ff_hot | no figure / +0.001 (+0.43) | +0.003 (+0.16) / +0.045 (+0.37) | no figure / -0.011 (+0.24) |
+| sf_hot | +0.007 (+0.44) / +0.001 (+0.30) | +0.007 (+0.25) / +0.052 (+0.24) | +0.031 (+0.17) / -0.010 (+0.12) |
+| fs_cold | +0.031 (+0.48) / +0.008 (+0.20) | +0.007 (+0.24) / +0.054 (+0.16) | +0.041 (+0.17) / -0.016 (+0.06) |
 
 The project's own rows from the same run are given below.
 
 | Row | Limit | tt | Worst corner |
 |---|---|---|---|
-| evaluation_time | 3 to 8 ns | 4.32 ns | 3.92 (sf_hot) to 5.36 ns (ff_hot) |
+| evaluation_time | 3 to 8 ns | 4.32 ns | 3.92 (sf_hot) to 5.35 ns (ff_hot) |
 | precharge_hold | at least 1.5 ns | 1.98 ns | 1.76 ns at ff_hot |
-| bitline_peak | at most 5 mV above vdd | 1.52 mV | 1.58 mV at fs_cold |
-| timing_bitline_peak | at most 5 mV above vdd | 4.25 mV | 4.25 mV at tt |
+| bitline_peak | at most 5 mV above vdd | 1.67 mV | 1.70 mV at ss_cold |
+| timing_bitline_peak | at most 5 mV above vdd | 4.16 mV | 4.16 mV at tt |
 | wordline_level_movement | at most 25 mV | 7.5 mV | 9.0 mV at ff_hot |
 | bitline_full_count | at least 0.7 V at 1.08 V | | 0.714 V at fs_cold |
 | bias_stability_loaded, _idle | at most 20 % overshoot | 6.4 %, 0 % | 13.0 % at ff_hot |
 | bias_startup_time | at most 10 us | 3.5 us | 5.2 us at ff_hot |
 | bias_current | at most 2 uA | 1.15 uA | 1.21 uA at ss_cold |
 | trim_step, trim_step_counts | at most 0.8 mV, 0.04 count, ff_hot K = 4 | | 0.69 mV, 0.026 count |
-| trim_range, trim_range_counts | at least 58 mV, 2 counts, ss_cold K = 12 | | 135.9 mV, 6.37 counts |
-| trim_coverage, trim_coverage_coarse | at least 1.15 and 1.0 | 1.266, 1.059 | 1.253 (ff_hot) and 1.057 (sf_hot) |
+| trim_range, trim_range_counts | at least 58 mV, 2 counts, ss_cold K = 12 | | 135.5 mV, 6.34 counts |
+| trim_coverage, trim_coverage_coarse | at least 1.15 and 1.0 | | 1.253 (ff_hot) and 1.057 (sf_hot) |
 | comparator_energy | at most 0.10 pJ at tt | 0.108 pJ, missed | tt only |
 | read_model_step_spread | at most 3 % | 1.71 % | tt only |
 
 The planted fault read_length (read access device at the kit's minimum
 length) fails read_current_sigma, as it must.
 
-CI (.ci/run on a clean clone with an empty HOME) took 74.6 minutes on 8
-cores and 572 CPU-minutes, against 45 minutes and 200 CPU-minutes. A decide
-run takes about 15 to 18 CPU-minutes and a function run about 18, one thread
-each with other runs sharing the machine.
+CI (.ci/run on a clean clone with an empty HOME) took 66.0 minutes on 8
+cores and 501 CPU-minutes, against 45 minutes and 200 CPU-minutes. A decide
+run takes about 11.6 CPU-minutes and a function run about 13.4, one thread
+each with other runs sharing the machine (signoff/pending, bench_run_time).
 
 ## 4. Set-up
 
