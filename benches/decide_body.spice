@@ -142,7 +142,7 @@ cstepr 0       xcore.rbl_r 20f
 * d_cosim and its bridges cut trtol to 1 for the whole deck; 7 is ngspice's
 * default. At 20 the evaluation window jittered by 0.1 to 0.2 ns from cycle
 * to cycle, which moved the bitlines by up to 6 mV and the decide bench's
-* count step by 22 % (design notes, run cost).
+* count step by 22 % (design notes, note 38).
 set xtrtol=7
 * 1 TOhm from every node to ground and a 0.2 ns largest step: with 1 ns the
 * whole circuit stopped on 'timestep too small' (design notes, note 13), and

@@ -81,8 +81,8 @@ Cw_strobe strobe vss 4f
 
 * delayed clk and write enable, slow falling edge only
 * An 8 um NMOS pulls wd1 down slowly after clk rises, which sets the write
-* pulse start 2.6 to 3.2 ns late (drivers bench, tt, ff_hot, ss_cold), after
-* the logic's write outputs have settled. Its rising edge is fast. Without a write
+* pulse start 2.6 to 3.5 ns late (drivers bench, five corners), after the
+* logic's write outputs have settled. Its rising edge is fast. Without a write
 * XWD1Q holds wd1 high. Left floating there, wd1 was kicked 0.26 V above vdd
 * by the clock's edge.
 XWD1N wd1  clk wd1f vss sg13_lv_nmos w=0.15u l=8u    as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -95,11 +95,12 @@ XWD2P wd2 wd1 vdd vdd sg13_lv_pmos w=0.3u  l=0.5u  as=0.102p ad=0.102p ps=1.28u 
 * wd2 rises slowly, following wd1; two minimum-length inverters square it
 * up, so the NAND below sees a fast edge. With the slow wd2 on the NAND's
 * stack some draws stopped on 'timestep too small' just as wd2 passed
-* 0.35 V, in the first calibration write. A minimum-length wd2 inverter
-* alone also ran through, but moved the pulse's start from 2.4 to 3.0 ns
-* after the clock to 1.0 to 1.5 ns, inside the logic's 2 ns for its write
-* outputs; the pull-down went from 6 to 8 um to win back the buffers' and
-* the short trip's time (design notes).
+* 0.35 V, in the first calibration write. The buffers did not end it: in
+* CI two ff_hot runs stopped as this 0.5 um inverter switched, and the same
+* deck with it at 0.13 um ran through (design notes, notes 36 and 41). A
+* minimum-length inverter here moved the pulse's start to 1.0 to 1.5 ns
+* after the clock, inside the logic's 2 ns for its write outputs, so the
+* pull-down length has to win that back first.
 XWD3N wd3 wd2 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XWD3P wd3 wd2 vdd vdd sg13_lv_pmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XWD4N wd4 wd3 vss vss sg13_lv_nmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u

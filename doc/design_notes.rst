@@ -768,8 +768,10 @@ step that met the trip, where the detector, the evaluate gate and the
 detector's footer close a regenerative loop, never converged. The
 function bench at ss_cold stopped at 1243 ns ('trouble with node rbl_m').
 
-Cause: the largest step. Copies of both stopped decks ran through with a
-0.2 ns or 0.1 ns largest step, to 170 ns and 100 ns.
+Cause: in draw 1, a 0.5 ns step that met the trip. Copies of both stopped
+decks ran through with a 0.2 ns or 0.1 ns largest step, to 170 ns and
+100 ns. That it ends the first write's stop is not shown: in CI's run with
+0.2 ns two ff_hot draws stopped there (note 41).
 
 Fix: the decide and function decks take 0.2 ns as their largest step.
 
