@@ -80,27 +80,23 @@ Cw_strobe strobe vss 4f
 * ============================================================================
 
 * delayed clk and write enable, slow falling edge only
-* An 8 um NMOS pulls wd1 down slowly after clk rises, which sets the write
-* pulse start 2.6 to 3.5 ns late (drivers bench, five corners), after the
+* A 10 um NMOS pulls wd1 down slowly after clk rises, which sets the write
+* pulse start 2.1 to 2.8 ns late (drivers bench, four corners), after the
 * logic's write outputs have settled. Its rising edge is fast. Without a write
 * XWD1Q holds wd1 high. Left floating there, wd1 was kicked 0.26 V above vdd
 * by the clock's edge.
-XWD1N wd1  clk wd1f vss sg13_lv_nmos w=0.15u l=8u    as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XWD1N wd1  clk wd1f vss sg13_lv_nmos w=0.15u l=10u   as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XWD1E wd1f wen vss  vss sg13_lv_nmos w=0.3u  l=0.13u as=0.102p ad=0.051p ps=1.28u pd=0.64u
 XWD1P wd1  clk vdd  vdd sg13_lv_pmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XWD1Q wd1  wen vdd  vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XWD2N wd2 wd1 vss vss sg13_lv_nmos w=0.3u  l=0.5u  as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XWD2P wd2 wd1 vdd vdd sg13_lv_pmos w=0.3u  l=0.5u  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* A minimum-length inverter with its trip lowered (wide NMOS, narrow PMOS)
+* restores wd1, and two minimum-length inverters square wd2 up for the
+* NAND below. A 0.5 um inverter here was switching in every draw that
+* stopped on 'timestep too small' before the first write pulse; the same
+* decks with this stage ran through (design notes, notes 36 and 41).
+XWD2N wd2 wd1 vss vss sg13_lv_nmos w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XWD2P wd2 wd1 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
-* wd2 rises slowly, following wd1; two minimum-length inverters square it
-* up, so the NAND below sees a fast edge. With the slow wd2 on the NAND's
-* stack some draws stopped on 'timestep too small' just as wd2 passed
-* 0.35 V, in the first calibration write. The buffers did not end it: in
-* CI two ff_hot runs stopped as this 0.5 um inverter switched, and the same
-* deck with it at 0.13 um ran through (design notes, notes 36 and 41). A
-* minimum-length inverter here moved the pulse's start to 1.0 to 1.5 ns
-* after the clock, inside the logic's 2 ns for its write outputs, so the
-* pull-down length has to win that back first.
 XWD3N wd3 wd2 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XWD3P wd3 wd2 vdd vdd sg13_lv_pmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XWD4N wd4 wd3 vss vss sg13_lv_nmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u

@@ -792,7 +792,7 @@ tt, sf_hot and ff_hot, four of them whole decide runs). wd1 also stands 0.45 V a
 enable's rise, the quasi-static kick of note 36, larger with the 8 um
 pull-down.
 
-Fix to try: the inverter after wd1 at 0.13 um, as in note 36's first fix,
+Tried: the inverter after wd1 at 0.13 um, as in note 36's first fix,
 and the pulse's delay won back from the pull-down and the inverter's trip.
 A study after CI's run, on copies only: the inverter at 0.6/0.15 um
 (NMOS/PMOS) and 0.13 um, the buffers kept, and a 10 um pull-down. The
@@ -800,7 +800,8 @@ pulse then starts 2.07, 2.21, 2.81 and 2.70 ns after the clock at tt,
 ff_hot, ss_cold and sf_hot (drivers bench), and CI's two stopped decks,
 whose draws this leaves unchanged, ran through: +0.022 and +0.029 count
 after calibration at K = 4 and 12, +0.35 and +0.12 at mid-scale, done at
-28 cycles, 100 % right. It is not in the circuit yet, because no CI run
-has been made with it; the decide rows that the two draws leave without a
-figure are in signoff/pending.
+28 cycles, 100 % right.
+
+Fix: that stage, in the circuit from the commit after this study, with
+junction areas that follow the new widths.
 
