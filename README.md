@@ -71,8 +71,9 @@ The top level, `algaro` in cells/algaro.spice, has these ports.
 The table gives each row of the specification at the typical corner (tt,
 1.2 V, 27 C) and at its worst corner, from schematic netlists with ngspice in
 one run of CI on a clean clone (`signoff run signoff/algaro.toml`, the run
-of commit 78ca47e; the commits after it change only the documents and
-signoff/pending). No part is drawn yet, so no figure comes from an extracted
+of commit 78ca47e). Commit b685b41 changed the write-pulse delay after
+that run (design notes, note 41); its own CI run is summed up below the
+tables. No part is drawn yet, so no figure comes from an extracted
 layout. Rows that are not met, and the parts not built yet, are listed in
 signoff/pending.
 
