@@ -126,6 +126,13 @@ The project's own rows from the same run are given below.
 The planted fault read_length (read access device at the kit's minimum
 length) fails read_current_sigma, as it must.
 
+CI's run of commit b685b41, with the write-pulse delay of note 41: the two
+ff_hot draws that stopped above now give +0.022 and +0.029 count; ss_cold,
+K = 8, draw 1 and fs_cold, K = 12, draw 2 stop on 'timestep too small' in
+calibration (signoff/pending); the other decide runs give -0.027 to +0.057
+count after calibration, each below its mid-scale error, and energy at tt is
+0.65 / 0.81 / 0.96 pJ at K = 4 / 8 / 12.
+
 CI (.ci/run on a clean clone with an empty HOME) took 66.0 minutes on 8
 cores and 501 CPU-minutes, against 45 minutes and 200 CPU-minutes. A decide
 run takes about 11.6 CPU-minutes and a function run about 13.4, one thread
