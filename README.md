@@ -131,7 +131,8 @@ ff_hot draws that stopped above now give +0.022 and +0.029 count; ss_cold,
 K = 8, draw 1 and fs_cold, K = 12, draw 2 stop on 'timestep too small' in
 calibration (signoff/pending); the other decide runs give -0.027 to +0.057
 count after calibration, each below its mid-scale error, and energy at tt is
-0.65 / 0.81 / 0.96 pJ at K = 4 / 8 / 12.
+0.65 / 0.81 / 0.96 pJ at K = 4 / 8 / 12. That run ended SIGNOFF OPEN and took
+75.4 minutes on 8 cores and 572 CPU-minutes.
 
 CI (.ci/run on a clean clone with an empty HOME) took 66.0 minutes on 8
 cores and 501 CPU-minutes, against 45 minutes and 200 CPU-minutes. A decide
