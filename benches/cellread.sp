@@ -43,8 +43,8 @@ v_lbl   lbl      0  {vdd-0.2}
 
 xbias  vrwl vdd 0 rwl_bias
 
-xdrv   vdd 0 vdd eval rwl vdd 0 rwl_driver
-xcell  wbl rbl rwl vrwl wwl wwlb fbl inc 0 vdd 0 st13t
+xdrv   vdd 0 vdd eval rwl rwlb vdd 0 rwl_driver
+xcell  wbl rbl rwl rwlb vrwl wwl wwlb fbl inc 0 vdd 0 st13t
 .ic v(xcell.q)={vdd} v(xcell.qb)=0
 
 * ============================================================================
@@ -53,10 +53,10 @@ xcell  wbl rbl rwl vrwl wwl wwlb fbl inc 0 vdd 0 st13t
 * Long devices with their row switches on a second bitline, four drivers
 * sharing their lines.
 
-xl0 vdd eval ll0 vdd 0 rwl_gate
-xl1 vdd eval ll1 vdd 0 rwl_gate
-xl2 vdd eval ll2 vdd 0 rwl_gate
-xl3 vdd eval ll3 vdd 0 rwl_gate
+xl0 vdd eval ll0 llb0 vdd 0 rwl_gate
+xl1 vdd eval ll1 llb1 vdd 0 rwl_gate
+xl2 vdd eval ll2 llb2 vdd 0 rwl_gate
+xl3 vdd eval ll3 llb3 vdd 0 rwl_gate
 xla0  lm0  vrwl 0  0 sg13_lv_nmos w=0.5u l=8u   ng=2 as=0.170p ad=0.095p ps=2.36u pd=1.26u
 xls0  lbl  ll0 lm0  0 sg13_lv_nmos w=0.3u l=0.13u      as=0.051p ad=0.102p ps=0.64u pd=1.28u
 xla1  lm1  vrwl 0  0 sg13_lv_nmos w=0.5u l=8u   ng=2 as=0.170p ad=0.095p ps=2.36u pd=1.26u

@@ -48,7 +48,7 @@ XBSL vsel vsel_src vbench 0 sg13g2_buf_1
 
 XPG clk wen trip pre_b eval strobe wp vdd_pg 0 phase_gen
 XBI vrwl vdd_bias 0 rwl_bias
-XTD vdd_tr eval trwl vdd_tr 0 rwl_gate
+XTD vdd_tr eval trwl trwlb vdd_tr 0 rwl_gate
 XTR trwl vrwl pre_b eval trip vdd_tr 0 timing_replica
 
 * ============================================================================
@@ -70,199 +70,231 @@ XLDA 0 rbla 0 0 sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XLDB 0 rblb 0 0 sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * bitline a, 8 rows enabled
-XDa0 vsel eval rwla0 vdd_drv 0 rwl_gate
+XDa0 vsel eval rwla0 rwlba0 vdd_drv 0 rwl_gate
 XPa0 rna0 vdd_drv vdd_drv vdd_drv sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XNa0 rna0 vdd_drv 0 0 sg13_lv_nmos w=0.50u l=0.13u as=0.170p ad=0.085p ps=1.68u pd=0.84u
 XAa0 rma0 vrwl rna0 0 sg13_lv_nmos w=0.50u l=8u ng=2 as=0.170p ad=0.095p ps=2.36u pd=1.26u
 XSa0 rbla rwla0 rma0 0 sg13_lv_nmos w=0.30u l=0.13u as=0.051p ad=0.102p ps=0.64u pd=1.28u
+XMa0 rbla rwlba0 rbla 0 sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 Cw_rwla0 rwla0 0 3f
-XDa1 vsel eval rwla1 vdd_drv 0 rwl_gate
+XDa1 vsel eval rwla1 rwlba1 vdd_drv 0 rwl_gate
 XPa1 rna1 vdd_drv vdd_drv vdd_drv sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XNa1 rna1 vdd_drv 0 0 sg13_lv_nmos w=0.50u l=0.13u as=0.170p ad=0.085p ps=1.68u pd=0.84u
 XAa1 rma1 vrwl rna1 0 sg13_lv_nmos w=0.50u l=8u ng=2 as=0.170p ad=0.095p ps=2.36u pd=1.26u
 XSa1 rbla rwla1 rma1 0 sg13_lv_nmos w=0.30u l=0.13u as=0.051p ad=0.102p ps=0.64u pd=1.28u
+XMa1 rbla rwlba1 rbla 0 sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 Cw_rwla1 rwla1 0 3f
-XDa2 vsel eval rwla2 vdd_drv 0 rwl_gate
+XDa2 vsel eval rwla2 rwlba2 vdd_drv 0 rwl_gate
 XPa2 rna2 vdd_drv vdd_drv vdd_drv sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XNa2 rna2 vdd_drv 0 0 sg13_lv_nmos w=0.50u l=0.13u as=0.170p ad=0.085p ps=1.68u pd=0.84u
 XAa2 rma2 vrwl rna2 0 sg13_lv_nmos w=0.50u l=8u ng=2 as=0.170p ad=0.095p ps=2.36u pd=1.26u
 XSa2 rbla rwla2 rma2 0 sg13_lv_nmos w=0.30u l=0.13u as=0.051p ad=0.102p ps=0.64u pd=1.28u
+XMa2 rbla rwlba2 rbla 0 sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 Cw_rwla2 rwla2 0 3f
-XDa3 vsel eval rwla3 vdd_drv 0 rwl_gate
+XDa3 vsel eval rwla3 rwlba3 vdd_drv 0 rwl_gate
 XPa3 rna3 vdd_drv vdd_drv vdd_drv sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XNa3 rna3 vdd_drv 0 0 sg13_lv_nmos w=0.50u l=0.13u as=0.170p ad=0.085p ps=1.68u pd=0.84u
 XAa3 rma3 vrwl rna3 0 sg13_lv_nmos w=0.50u l=8u ng=2 as=0.170p ad=0.095p ps=2.36u pd=1.26u
 XSa3 rbla rwla3 rma3 0 sg13_lv_nmos w=0.30u l=0.13u as=0.051p ad=0.102p ps=0.64u pd=1.28u
+XMa3 rbla rwlba3 rbla 0 sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 Cw_rwla3 rwla3 0 3f
-XDa4 vsel eval rwla4 vdd_drv 0 rwl_gate
+XDa4 vsel eval rwla4 rwlba4 vdd_drv 0 rwl_gate
 XPa4 rna4 vdd_drv vdd_drv vdd_drv sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XNa4 rna4 vdd_drv 0 0 sg13_lv_nmos w=0.50u l=0.13u as=0.170p ad=0.085p ps=1.68u pd=0.84u
 XAa4 rma4 vrwl rna4 0 sg13_lv_nmos w=0.50u l=8u ng=2 as=0.170p ad=0.095p ps=2.36u pd=1.26u
 XSa4 rbla rwla4 rma4 0 sg13_lv_nmos w=0.30u l=0.13u as=0.051p ad=0.102p ps=0.64u pd=1.28u
+XMa4 rbla rwlba4 rbla 0 sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 Cw_rwla4 rwla4 0 3f
-XDa5 vsel eval rwla5 vdd_drv 0 rwl_gate
+XDa5 vsel eval rwla5 rwlba5 vdd_drv 0 rwl_gate
 XPa5 rna5 vdd_drv vdd_drv vdd_drv sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XNa5 rna5 vdd_drv 0 0 sg13_lv_nmos w=0.50u l=0.13u as=0.170p ad=0.085p ps=1.68u pd=0.84u
 XAa5 rma5 vrwl rna5 0 sg13_lv_nmos w=0.50u l=8u ng=2 as=0.170p ad=0.095p ps=2.36u pd=1.26u
 XSa5 rbla rwla5 rma5 0 sg13_lv_nmos w=0.30u l=0.13u as=0.051p ad=0.102p ps=0.64u pd=1.28u
+XMa5 rbla rwlba5 rbla 0 sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 Cw_rwla5 rwla5 0 3f
-XDa6 vsel eval rwla6 vdd_drv 0 rwl_gate
+XDa6 vsel eval rwla6 rwlba6 vdd_drv 0 rwl_gate
 XPa6 rna6 vdd_drv vdd_drv vdd_drv sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XNa6 rna6 vdd_drv 0 0 sg13_lv_nmos w=0.50u l=0.13u as=0.170p ad=0.085p ps=1.68u pd=0.84u
 XAa6 rma6 vrwl rna6 0 sg13_lv_nmos w=0.50u l=8u ng=2 as=0.170p ad=0.095p ps=2.36u pd=1.26u
 XSa6 rbla rwla6 rma6 0 sg13_lv_nmos w=0.30u l=0.13u as=0.051p ad=0.102p ps=0.64u pd=1.28u
+XMa6 rbla rwlba6 rbla 0 sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 Cw_rwla6 rwla6 0 3f
-XDa7 vsel eval rwla7 vdd_drv 0 rwl_gate
+XDa7 vsel eval rwla7 rwlba7 vdd_drv 0 rwl_gate
 XPa7 rna7 vdd_drv vdd_drv vdd_drv sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XNa7 rna7 vdd_drv 0 0 sg13_lv_nmos w=0.50u l=0.13u as=0.170p ad=0.085p ps=1.68u pd=0.84u
 XAa7 rma7 vrwl rna7 0 sg13_lv_nmos w=0.50u l=8u ng=2 as=0.170p ad=0.095p ps=2.36u pd=1.26u
 XSa7 rbla rwla7 rma7 0 sg13_lv_nmos w=0.30u l=0.13u as=0.051p ad=0.102p ps=0.64u pd=1.28u
+XMa7 rbla rwlba7 rbla 0 sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 Cw_rwla7 rwla7 0 3f
 XDa8 0 eval rwla8 vdd_drv 0 rwl_gate
 XPa8 rna8 vdd_drv vdd_drv vdd_drv sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XNa8 rna8 vdd_drv 0 0 sg13_lv_nmos w=0.50u l=0.13u as=0.170p ad=0.085p ps=1.68u pd=0.84u
 XAa8 rma8 vrwl rna8 0 sg13_lv_nmos w=0.50u l=8u ng=2 as=0.170p ad=0.095p ps=2.36u pd=1.26u
 XSa8 rbla rwla8 rma8 0 sg13_lv_nmos w=0.30u l=0.13u as=0.051p ad=0.102p ps=0.64u pd=1.28u
+XMa8 rbla rwlba8 rbla 0 sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 Cw_rwla8 rwla8 0 3f
 XDa9 0 eval rwla9 vdd_drv 0 rwl_gate
 XPa9 rna9 vdd_drv vdd_drv vdd_drv sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XNa9 rna9 vdd_drv 0 0 sg13_lv_nmos w=0.50u l=0.13u as=0.170p ad=0.085p ps=1.68u pd=0.84u
 XAa9 rma9 vrwl rna9 0 sg13_lv_nmos w=0.50u l=8u ng=2 as=0.170p ad=0.095p ps=2.36u pd=1.26u
 XSa9 rbla rwla9 rma9 0 sg13_lv_nmos w=0.30u l=0.13u as=0.051p ad=0.102p ps=0.64u pd=1.28u
+XMa9 rbla rwlba9 rbla 0 sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 Cw_rwla9 rwla9 0 3f
 XDa10 0 eval rwla10 vdd_drv 0 rwl_gate
 XPa10 rna10 vdd_drv vdd_drv vdd_drv sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XNa10 rna10 vdd_drv 0 0 sg13_lv_nmos w=0.50u l=0.13u as=0.170p ad=0.085p ps=1.68u pd=0.84u
 XAa10 rma10 vrwl rna10 0 sg13_lv_nmos w=0.50u l=8u ng=2 as=0.170p ad=0.095p ps=2.36u pd=1.26u
 XSa10 rbla rwla10 rma10 0 sg13_lv_nmos w=0.30u l=0.13u as=0.051p ad=0.102p ps=0.64u pd=1.28u
+XMa10 rbla rwlba10 rbla 0 sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 Cw_rwla10 rwla10 0 3f
 XDa11 0 eval rwla11 vdd_drv 0 rwl_gate
 XPa11 rna11 vdd_drv vdd_drv vdd_drv sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XNa11 rna11 vdd_drv 0 0 sg13_lv_nmos w=0.50u l=0.13u as=0.170p ad=0.085p ps=1.68u pd=0.84u
 XAa11 rma11 vrwl rna11 0 sg13_lv_nmos w=0.50u l=8u ng=2 as=0.170p ad=0.095p ps=2.36u pd=1.26u
 XSa11 rbla rwla11 rma11 0 sg13_lv_nmos w=0.30u l=0.13u as=0.051p ad=0.102p ps=0.64u pd=1.28u
+XMa11 rbla rwlba11 rbla 0 sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 Cw_rwla11 rwla11 0 3f
 XDa12 0 eval rwla12 vdd_drv 0 rwl_gate
 XPa12 rna12 vdd_drv vdd_drv vdd_drv sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XNa12 rna12 vdd_drv 0 0 sg13_lv_nmos w=0.50u l=0.13u as=0.170p ad=0.085p ps=1.68u pd=0.84u
 XAa12 rma12 vrwl rna12 0 sg13_lv_nmos w=0.50u l=8u ng=2 as=0.170p ad=0.095p ps=2.36u pd=1.26u
 XSa12 rbla rwla12 rma12 0 sg13_lv_nmos w=0.30u l=0.13u as=0.051p ad=0.102p ps=0.64u pd=1.28u
+XMa12 rbla rwlba12 rbla 0 sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 Cw_rwla12 rwla12 0 3f
 XDa13 0 eval rwla13 vdd_drv 0 rwl_gate
 XPa13 rna13 vdd_drv vdd_drv vdd_drv sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XNa13 rna13 vdd_drv 0 0 sg13_lv_nmos w=0.50u l=0.13u as=0.170p ad=0.085p ps=1.68u pd=0.84u
 XAa13 rma13 vrwl rna13 0 sg13_lv_nmos w=0.50u l=8u ng=2 as=0.170p ad=0.095p ps=2.36u pd=1.26u
 XSa13 rbla rwla13 rma13 0 sg13_lv_nmos w=0.30u l=0.13u as=0.051p ad=0.102p ps=0.64u pd=1.28u
+XMa13 rbla rwlba13 rbla 0 sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 Cw_rwla13 rwla13 0 3f
 XDa14 0 eval rwla14 vdd_drv 0 rwl_gate
 XPa14 rna14 vdd_drv vdd_drv vdd_drv sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XNa14 rna14 vdd_drv 0 0 sg13_lv_nmos w=0.50u l=0.13u as=0.170p ad=0.085p ps=1.68u pd=0.84u
 XAa14 rma14 vrwl rna14 0 sg13_lv_nmos w=0.50u l=8u ng=2 as=0.170p ad=0.095p ps=2.36u pd=1.26u
 XSa14 rbla rwla14 rma14 0 sg13_lv_nmos w=0.30u l=0.13u as=0.051p ad=0.102p ps=0.64u pd=1.28u
+XMa14 rbla rwlba14 rbla 0 sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 Cw_rwla14 rwla14 0 3f
 XDa15 0 eval rwla15 vdd_drv 0 rwl_gate
 XPa15 rna15 vdd_drv vdd_drv vdd_drv sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XNa15 rna15 vdd_drv 0 0 sg13_lv_nmos w=0.50u l=0.13u as=0.170p ad=0.085p ps=1.68u pd=0.84u
 XAa15 rma15 vrwl rna15 0 sg13_lv_nmos w=0.50u l=8u ng=2 as=0.170p ad=0.095p ps=2.36u pd=1.26u
 XSa15 rbla rwla15 rma15 0 sg13_lv_nmos w=0.30u l=0.13u as=0.051p ad=0.102p ps=0.64u pd=1.28u
+XMa15 rbla rwlba15 rbla 0 sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 Cw_rwla15 rwla15 0 3f
 
 * bitline b, 9 rows enabled
-XDb0 vsel eval rwlb0 vdd_drv 0 rwl_gate
+XDb0 vsel eval rwlb0 rwlbb0 vdd_drv 0 rwl_gate
 XPb0 rnb0 vdd_drv vdd_drv vdd_drv sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XNb0 rnb0 vdd_drv 0 0 sg13_lv_nmos w=0.50u l=0.13u as=0.170p ad=0.085p ps=1.68u pd=0.84u
 XAb0 rmb0 vrwl rnb0 0 sg13_lv_nmos w=0.50u l=8u ng=2 as=0.170p ad=0.095p ps=2.36u pd=1.26u
 XSb0 rblb rwlb0 rmb0 0 sg13_lv_nmos w=0.30u l=0.13u as=0.051p ad=0.102p ps=0.64u pd=1.28u
+XMb0 rblb rwlbb0 rblb 0 sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 Cw_rwlb0 rwlb0 0 3f
-XDb1 vsel eval rwlb1 vdd_drv 0 rwl_gate
+XDb1 vsel eval rwlb1 rwlbb1 vdd_drv 0 rwl_gate
 XPb1 rnb1 vdd_drv vdd_drv vdd_drv sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XNb1 rnb1 vdd_drv 0 0 sg13_lv_nmos w=0.50u l=0.13u as=0.170p ad=0.085p ps=1.68u pd=0.84u
 XAb1 rmb1 vrwl rnb1 0 sg13_lv_nmos w=0.50u l=8u ng=2 as=0.170p ad=0.095p ps=2.36u pd=1.26u
 XSb1 rblb rwlb1 rmb1 0 sg13_lv_nmos w=0.30u l=0.13u as=0.051p ad=0.102p ps=0.64u pd=1.28u
+XMb1 rblb rwlbb1 rblb 0 sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 Cw_rwlb1 rwlb1 0 3f
-XDb2 vsel eval rwlb2 vdd_drv 0 rwl_gate
+XDb2 vsel eval rwlb2 rwlbb2 vdd_drv 0 rwl_gate
 XPb2 rnb2 vdd_drv vdd_drv vdd_drv sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XNb2 rnb2 vdd_drv 0 0 sg13_lv_nmos w=0.50u l=0.13u as=0.170p ad=0.085p ps=1.68u pd=0.84u
 XAb2 rmb2 vrwl rnb2 0 sg13_lv_nmos w=0.50u l=8u ng=2 as=0.170p ad=0.095p ps=2.36u pd=1.26u
 XSb2 rblb rwlb2 rmb2 0 sg13_lv_nmos w=0.30u l=0.13u as=0.051p ad=0.102p ps=0.64u pd=1.28u
+XMb2 rblb rwlbb2 rblb 0 sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 Cw_rwlb2 rwlb2 0 3f
-XDb3 vsel eval rwlb3 vdd_drv 0 rwl_gate
+XDb3 vsel eval rwlb3 rwlbb3 vdd_drv 0 rwl_gate
 XPb3 rnb3 vdd_drv vdd_drv vdd_drv sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XNb3 rnb3 vdd_drv 0 0 sg13_lv_nmos w=0.50u l=0.13u as=0.170p ad=0.085p ps=1.68u pd=0.84u
 XAb3 rmb3 vrwl rnb3 0 sg13_lv_nmos w=0.50u l=8u ng=2 as=0.170p ad=0.095p ps=2.36u pd=1.26u
 XSb3 rblb rwlb3 rmb3 0 sg13_lv_nmos w=0.30u l=0.13u as=0.051p ad=0.102p ps=0.64u pd=1.28u
+XMb3 rblb rwlbb3 rblb 0 sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 Cw_rwlb3 rwlb3 0 3f
-XDb4 vsel eval rwlb4 vdd_drv 0 rwl_gate
+XDb4 vsel eval rwlb4 rwlbb4 vdd_drv 0 rwl_gate
 XPb4 rnb4 vdd_drv vdd_drv vdd_drv sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XNb4 rnb4 vdd_drv 0 0 sg13_lv_nmos w=0.50u l=0.13u as=0.170p ad=0.085p ps=1.68u pd=0.84u
 XAb4 rmb4 vrwl rnb4 0 sg13_lv_nmos w=0.50u l=8u ng=2 as=0.170p ad=0.095p ps=2.36u pd=1.26u
 XSb4 rblb rwlb4 rmb4 0 sg13_lv_nmos w=0.30u l=0.13u as=0.051p ad=0.102p ps=0.64u pd=1.28u
+XMb4 rblb rwlbb4 rblb 0 sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 Cw_rwlb4 rwlb4 0 3f
-XDb5 vsel eval rwlb5 vdd_drv 0 rwl_gate
+XDb5 vsel eval rwlb5 rwlbb5 vdd_drv 0 rwl_gate
 XPb5 rnb5 vdd_drv vdd_drv vdd_drv sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XNb5 rnb5 vdd_drv 0 0 sg13_lv_nmos w=0.50u l=0.13u as=0.170p ad=0.085p ps=1.68u pd=0.84u
 XAb5 rmb5 vrwl rnb5 0 sg13_lv_nmos w=0.50u l=8u ng=2 as=0.170p ad=0.095p ps=2.36u pd=1.26u
 XSb5 rblb rwlb5 rmb5 0 sg13_lv_nmos w=0.30u l=0.13u as=0.051p ad=0.102p ps=0.64u pd=1.28u
+XMb5 rblb rwlbb5 rblb 0 sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 Cw_rwlb5 rwlb5 0 3f
-XDb6 vsel eval rwlb6 vdd_drv 0 rwl_gate
+XDb6 vsel eval rwlb6 rwlbb6 vdd_drv 0 rwl_gate
 XPb6 rnb6 vdd_drv vdd_drv vdd_drv sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XNb6 rnb6 vdd_drv 0 0 sg13_lv_nmos w=0.50u l=0.13u as=0.170p ad=0.085p ps=1.68u pd=0.84u
 XAb6 rmb6 vrwl rnb6 0 sg13_lv_nmos w=0.50u l=8u ng=2 as=0.170p ad=0.095p ps=2.36u pd=1.26u
 XSb6 rblb rwlb6 rmb6 0 sg13_lv_nmos w=0.30u l=0.13u as=0.051p ad=0.102p ps=0.64u pd=1.28u
+XMb6 rblb rwlbb6 rblb 0 sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 Cw_rwlb6 rwlb6 0 3f
-XDb7 vsel eval rwlb7 vdd_drv 0 rwl_gate
+XDb7 vsel eval rwlb7 rwlbb7 vdd_drv 0 rwl_gate
 XPb7 rnb7 vdd_drv vdd_drv vdd_drv sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XNb7 rnb7 vdd_drv 0 0 sg13_lv_nmos w=0.50u l=0.13u as=0.170p ad=0.085p ps=1.68u pd=0.84u
 XAb7 rmb7 vrwl rnb7 0 sg13_lv_nmos w=0.50u l=8u ng=2 as=0.170p ad=0.095p ps=2.36u pd=1.26u
 XSb7 rblb rwlb7 rmb7 0 sg13_lv_nmos w=0.30u l=0.13u as=0.051p ad=0.102p ps=0.64u pd=1.28u
+XMb7 rblb rwlbb7 rblb 0 sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 Cw_rwlb7 rwlb7 0 3f
-XDb8 vsel eval rwlb8 vdd_one 0 rwl_gate
+XDb8 vsel eval rwlb8 rwlbb8 vdd_one 0 rwl_gate
 XPb8 rnb8 vdd_drv vdd_drv vdd_drv sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XNb8 rnb8 vdd_drv 0 0 sg13_lv_nmos w=0.50u l=0.13u as=0.170p ad=0.085p ps=1.68u pd=0.84u
 XAb8 rmb8 vrwl rnb8 0 sg13_lv_nmos w=0.50u l=8u ng=2 as=0.170p ad=0.095p ps=2.36u pd=1.26u
 XSb8 rblb rwlb8 rmb8 0 sg13_lv_nmos w=0.30u l=0.13u as=0.051p ad=0.102p ps=0.64u pd=1.28u
+XMb8 rblb rwlbb8 rblb 0 sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 Cw_rwlb8 rwlb8 0 3f
 XDb9 0 eval rwlb9 vdd_drv 0 rwl_gate
 XPb9 rnb9 vdd_drv vdd_drv vdd_drv sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XNb9 rnb9 vdd_drv 0 0 sg13_lv_nmos w=0.50u l=0.13u as=0.170p ad=0.085p ps=1.68u pd=0.84u
 XAb9 rmb9 vrwl rnb9 0 sg13_lv_nmos w=0.50u l=8u ng=2 as=0.170p ad=0.095p ps=2.36u pd=1.26u
 XSb9 rblb rwlb9 rmb9 0 sg13_lv_nmos w=0.30u l=0.13u as=0.051p ad=0.102p ps=0.64u pd=1.28u
+XMb9 rblb rwlbb9 rblb 0 sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 Cw_rwlb9 rwlb9 0 3f
 XDb10 0 eval rwlb10 vdd_drv 0 rwl_gate
 XPb10 rnb10 vdd_drv vdd_drv vdd_drv sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XNb10 rnb10 vdd_drv 0 0 sg13_lv_nmos w=0.50u l=0.13u as=0.170p ad=0.085p ps=1.68u pd=0.84u
 XAb10 rmb10 vrwl rnb10 0 sg13_lv_nmos w=0.50u l=8u ng=2 as=0.170p ad=0.095p ps=2.36u pd=1.26u
 XSb10 rblb rwlb10 rmb10 0 sg13_lv_nmos w=0.30u l=0.13u as=0.051p ad=0.102p ps=0.64u pd=1.28u
+XMb10 rblb rwlbb10 rblb 0 sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 Cw_rwlb10 rwlb10 0 3f
 XDb11 0 eval rwlb11 vdd_drv 0 rwl_gate
 XPb11 rnb11 vdd_drv vdd_drv vdd_drv sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XNb11 rnb11 vdd_drv 0 0 sg13_lv_nmos w=0.50u l=0.13u as=0.170p ad=0.085p ps=1.68u pd=0.84u
 XAb11 rmb11 vrwl rnb11 0 sg13_lv_nmos w=0.50u l=8u ng=2 as=0.170p ad=0.095p ps=2.36u pd=1.26u
 XSb11 rblb rwlb11 rmb11 0 sg13_lv_nmos w=0.30u l=0.13u as=0.051p ad=0.102p ps=0.64u pd=1.28u
+XMb11 rblb rwlbb11 rblb 0 sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 Cw_rwlb11 rwlb11 0 3f
 XDb12 0 eval rwlb12 vdd_drv 0 rwl_gate
 XPb12 rnb12 vdd_drv vdd_drv vdd_drv sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XNb12 rnb12 vdd_drv 0 0 sg13_lv_nmos w=0.50u l=0.13u as=0.170p ad=0.085p ps=1.68u pd=0.84u
 XAb12 rmb12 vrwl rnb12 0 sg13_lv_nmos w=0.50u l=8u ng=2 as=0.170p ad=0.095p ps=2.36u pd=1.26u
 XSb12 rblb rwlb12 rmb12 0 sg13_lv_nmos w=0.30u l=0.13u as=0.051p ad=0.102p ps=0.64u pd=1.28u
+XMb12 rblb rwlbb12 rblb 0 sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 Cw_rwlb12 rwlb12 0 3f
 XDb13 0 eval rwlb13 vdd_drv 0 rwl_gate
 XPb13 rnb13 vdd_drv vdd_drv vdd_drv sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XNb13 rnb13 vdd_drv 0 0 sg13_lv_nmos w=0.50u l=0.13u as=0.170p ad=0.085p ps=1.68u pd=0.84u
 XAb13 rmb13 vrwl rnb13 0 sg13_lv_nmos w=0.50u l=8u ng=2 as=0.170p ad=0.095p ps=2.36u pd=1.26u
 XSb13 rblb rwlb13 rmb13 0 sg13_lv_nmos w=0.30u l=0.13u as=0.051p ad=0.102p ps=0.64u pd=1.28u
+XMb13 rblb rwlbb13 rblb 0 sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 Cw_rwlb13 rwlb13 0 3f
 XDb14 0 eval rwlb14 vdd_drv 0 rwl_gate
 XPb14 rnb14 vdd_drv vdd_drv vdd_drv sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XNb14 rnb14 vdd_drv 0 0 sg13_lv_nmos w=0.50u l=0.13u as=0.170p ad=0.085p ps=1.68u pd=0.84u
 XAb14 rmb14 vrwl rnb14 0 sg13_lv_nmos w=0.50u l=8u ng=2 as=0.170p ad=0.095p ps=2.36u pd=1.26u
 XSb14 rblb rwlb14 rmb14 0 sg13_lv_nmos w=0.30u l=0.13u as=0.051p ad=0.102p ps=0.64u pd=1.28u
+XMb14 rblb rwlbb14 rblb 0 sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 Cw_rwlb14 rwlb14 0 3f
 XDb15 0 eval rwlb15 vdd_drv 0 rwl_gate
 XPb15 rnb15 vdd_drv vdd_drv vdd_drv sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XNb15 rnb15 vdd_drv 0 0 sg13_lv_nmos w=0.50u l=0.13u as=0.170p ad=0.085p ps=1.68u pd=0.84u
 XAb15 rmb15 vrwl rnb15 0 sg13_lv_nmos w=0.50u l=8u ng=2 as=0.170p ad=0.095p ps=2.36u pd=1.26u
 XSb15 rblb rwlb15 rmb15 0 sg13_lv_nmos w=0.30u l=0.13u as=0.051p ad=0.102p ps=0.64u pd=1.28u
+XMb15 rblb rwlbb15 rblb 0 sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 Cw_rwlb15 rwlb15 0 3f
 
 * ============================================================================

@@ -13,12 +13,13 @@ rfb     vfb_src  fbl  10k
 xbuf_wwl   wwl   vss vdd vss sg13g2_buf_1
 xbuf_wwlb  wwlb  vdd vdd vss sg13g2_buf_1
 xbuf_rwl   rwl   vss vdd vss sg13g2_buf_1
+xbuf_rwlb  rwlb  vdd vdd vss sg13g2_buf_1
 xbuf_vrwl  vrwl  vss vdd vss sg13g2_buf_1
 xbuf_inc   inc   vdd vdd vss sg13g2_buf_1
 xbuf_wbl   wbl   vss vdd vss sg13g2_buf_1
 xbuf_rbl   rbl   vdd vdd vss sg13g2_buf_1
 
-xcell  wbl rbl rwl vrwl wwl wwlb fbl inc vss vdd vss st13t
+xcell  wbl rbl rwl rwlb vrwl wwl wwlb fbl inc vss vdd vss st13t
 
 * Each curve is traced along a 45 degree diagonal. Sweep A forces
 * q = qb + c and sweep B forces qb = q - c, so at equal c the side of the

@@ -31,12 +31,13 @@ Algaro noise bench: read-out noise referred to the bitline, .noise estimate
 
 xcol    vdd blc vvssc vrwl
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + fbl fbl fbl fbl fbl fbl fbl fbl fbl fbl fbl fbl fbl fbl fbl fbl
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 algaro_column
 xpre    vdd blc vdd 0 precharge
-xhalf   blc 0 vrwl vvssc vdd 0 half_cell
+xhalf   blc 0 vdd vrwl vvssc vdd 0 half_cell
 xcmp    blc cmref 0 outm outr dm dr vdd 0 strongarm
 xtrim   dm dr 0 0 0 0 0 0 0 0 0 0 vdd vdd 0 trim_bank
 vcmref  cmref  0 {vdd - 0.3}
@@ -68,7 +69,7 @@ rfb     vfbsrc fbl 10k
 xbias   vrwl vdd 0 rwl_bias
 * The write port is held open with wbl at vdd, so the operating point
 * holds weight 1 without a write; the row switch is on.
-xcell   vdd rcell vdd vrwl vdd 0 fbl vdd 0 vdd 0 st13t
+xcell   vdd rcell vdd 0 vrwl vdd 0 fbl vdd 0 vdd 0 st13t
 vrbl    rbl    0 {vdd - 0.2}
 vsense  rbl    rcell 0
 hcell   ncell  0 vsense 1

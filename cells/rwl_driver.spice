@@ -5,7 +5,7 @@
 * minimum devices give a rise of about 0.2 ns, well under the precharge
 * hold.
 
-.subckt rwl_driver x mask sel eval rwl vdd vss
+.subckt rwl_driver x mask sel eval rwl rwlb vdd vss
 
 * ============================================================================
 * Input select
@@ -27,16 +27,17 @@ XTMP mask sel  row vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u
 * ============================================================================
 
 * small eval input, because eval fans out to every driver
-XNAP off  row  vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.64u
-XNBP off  eval vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.64u
-XNAN off  eval nst vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.64u pd=0.98u
+XNAP rwlb row  vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.64u
+XNBP rwlb eval vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.64u
+XNAN rwlb eval nst vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.64u pd=0.98u
 XNBN nst  row  vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.64u
 
-XOP  rwl  off  vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XON  rwl  off  vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XOP  rwl  rwlb vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XON  rwl  rwlb vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
-* driver to row, about 15 um
-Cw_rwl rwl vss 3f
+* driver to row, about 15 um each line
+Cw_rwl  rwl  vss 3f
+Cw_rwlb rwlb vss 3f
 
 .ends rwl_driver
 
@@ -46,16 +47,17 @@ Cw_rwl rwl vss 3f
 * Replica, half and timing lines need no input select. The output stage is
 * the row driver's, so every word line has the same edge.
 
-.subckt rwl_gate en eval rwl vdd vss
+.subckt rwl_gate en eval rwl rwlb vdd vss
 
-XNAP off  en   vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.64u
-XNBP off  eval vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.64u
-XNAN off  eval nst vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.64u pd=0.98u
+XNAP rwlb en   vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.64u
+XNBP rwlb eval vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.64u
+XNAN rwlb eval nst vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.64u pd=0.98u
 XNBN nst  en   vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.64u
 
-XOP  rwl  off  vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XON  rwl  off  vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XOP  rwl  rwlb vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XON  rwl  rwlb vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
-Cw_rwl rwl vss 3f
+Cw_rwl  rwl  vss 3f
+Cw_rwlb rwlb vss 3f
 
 .ends rwl_gate

@@ -5,7 +5,7 @@
 * Write-Assist", chapter 4, sections 4.2 and 4.3. The read inverter is driven
 * from Q, so Q = 1 (weight 1) is the state that sinks read current.
 
-.subckt st13t wbl rbl rwl vrwl wwl wwlb fbl inc vvss vdd vss
+.subckt st13t wbl rbl rwl rwlb vrwl wwl wwlb fbl inc vvss vdd vss
 
 * Schmitt-trigger inverter driving q
 * The inc switch sits above the input device, so the feedback path from fbl
@@ -42,5 +42,13 @@ xrn     rn  q   vvss vss sg13_lv_nmos w=0.50u l=0.13u ad=0.085p as=0.170p pd=0.8
 * one such finger, so both see the same narrow-width shift.
 xrat    rmid vrwl rn  vss sg13_lv_nmos w=0.50u l=8u    ng=2 ad=0.095p as=0.170p pd=1.26u ps=2.36u
 xrsw    rbl  rwl rmid vss sg13_lv_nmos w=0.30u l=0.13u      ad=0.102p as=0.051p pd=1.28u ps=0.64u
+
+* turn-off dummy on the complement word line
+* As rwl falls after the trip, the switch couples its overlap and half its
+* channel charge onto the floating bitline, about 0.04 count a row. Weight-0
+* rows have no partner in the replica, so the dummy takes the charge back at
+* its source. Half the switch's width with both ends on rbl matches the
+* overlap and the channel's half share.
+xrdm    rbl  rwlb rbl  vss sg13_lv_nmos w=0.15u l=0.13u      ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
 .ends st13t

@@ -43,7 +43,7 @@ def core():
     out.append("""
 * clock phases and timing
 xphase  clk wen trip pre_b eval strobe wp vdd vss phase_gen
-xtwl    vdd eval trwl vdd vss rwl_gate
+xtwl    vdd eval trwl trwlb vdd vss rwl_gate
 xtiming trwl vrwl pre_b eval trip vdd vss timing_replica
 
 * bitline precharge and word-line level
@@ -53,22 +53,23 @@ xbias   vrwl vdd vss rwl_bias
 """)
     out.append("* main word lines, x after done, calibration mask before")
     for r in range(ROWS):
-        out.append(f"xwlm{r:<2} x{r} mask{r} sel eval rwlm{r} vdd vss rwl_driver")
+        out.append(f"xwlm{r:<2} x{r} mask{r} sel eval rwlm{r} rwlbm{r} vdd vss rwl_driver")
     out.append("\n* replica word lines, rows 0 to K-1; rows 12 to 15 are never read and")
-    out.append("* their word lines are tied low")
+    out.append("* their word lines are tied low, their complements high")
     for r in range(REP_ROWS):
-        out.append(f"xwlr{r:<2} rep{r} eval rwlr{r} vdd vss rwl_gate")
+        out.append(f"xwlr{r:<2} rep{r} eval rwlr{r} rwlbr{r} vdd vss rwl_gate")
     out.append("""
 * half device on the replica, an idle copy on the main bitline for equal load
-xwlh    half_en eval rwlh vdd vss rwl_gate
-xhalfr  rbl_r rwlh vrwl vvss_r vdd vss half_cell
-xhalfm  rbl_m vss vrwl vvss_m vdd vss half_cell
+xwlh    half_en eval rwlh rwlbh vdd vss rwl_gate
+xhalfr  rbl_r rwlh rwlbh vrwl vvss_r vdd vss half_cell
+xhalfm  rbl_m vss vdd vrwl vvss_m vdd vss half_cell
 """)
     rowlines = bus("wwl") + bus("wwlb") + bus("fbl") + bus("inc")
     out.append("* columns, replica wbl held at 1")
-    out.append(wrap(["xmain", "wbl_m", "rbl_m", "vvss_m", "vrwl"] + bus("rwlm") + rowlines
+    out.append(wrap(["xmain", "wbl_m", "rbl_m", "vvss_m", "vrwl"] + bus("rwlm") + bus("rwlbm") + rowlines
                     + ["vdd", "vss", "algaro_column"]))
-    replica_lines = bus("rwlr", REP_ROWS) + ["vss"] * (ROWS - REP_ROWS)
+    replica_lines = (bus("rwlr", REP_ROWS) + ["vss"] * (ROWS - REP_ROWS)
+                     + bus("rwlbr", REP_ROWS) + ["vdd"] * (ROWS - REP_ROWS))
     out.append(wrap(["xrep", "vdd", "rbl_r", "vvss_r", "vrwl"] + replica_lines + rowlines
                     + ["vdd", "vss", "algaro_column"]))
     out.append("\n* row write drivers with write assist")
