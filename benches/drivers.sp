@@ -126,56 +126,56 @@ XAa7 rma7 vrwl rna7 0 sg13_lv_nmos w=0.50u l=8u ng=2 as=0.170p ad=0.095p ps=2.36
 XSa7 rbla rwla7 rma7 0 sg13_lv_nmos w=0.30u l=0.13u as=0.051p ad=0.102p ps=0.64u pd=1.28u
 XMa7 rbla rwlba7 rbla 0 sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 Cw_rwla7 rwla7 0 3f
-XDa8 0 eval rwla8 vdd_drv 0 rwl_gate
+XDa8 0 eval rwla8 rwlba8 vdd_drv 0 rwl_gate
 XPa8 rna8 vdd_drv vdd_drv vdd_drv sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XNa8 rna8 vdd_drv 0 0 sg13_lv_nmos w=0.50u l=0.13u as=0.170p ad=0.085p ps=1.68u pd=0.84u
 XAa8 rma8 vrwl rna8 0 sg13_lv_nmos w=0.50u l=8u ng=2 as=0.170p ad=0.095p ps=2.36u pd=1.26u
 XSa8 rbla rwla8 rma8 0 sg13_lv_nmos w=0.30u l=0.13u as=0.051p ad=0.102p ps=0.64u pd=1.28u
 XMa8 rbla rwlba8 rbla 0 sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 Cw_rwla8 rwla8 0 3f
-XDa9 0 eval rwla9 vdd_drv 0 rwl_gate
+XDa9 0 eval rwla9 rwlba9 vdd_drv 0 rwl_gate
 XPa9 rna9 vdd_drv vdd_drv vdd_drv sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XNa9 rna9 vdd_drv 0 0 sg13_lv_nmos w=0.50u l=0.13u as=0.170p ad=0.085p ps=1.68u pd=0.84u
 XAa9 rma9 vrwl rna9 0 sg13_lv_nmos w=0.50u l=8u ng=2 as=0.170p ad=0.095p ps=2.36u pd=1.26u
 XSa9 rbla rwla9 rma9 0 sg13_lv_nmos w=0.30u l=0.13u as=0.051p ad=0.102p ps=0.64u pd=1.28u
 XMa9 rbla rwlba9 rbla 0 sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 Cw_rwla9 rwla9 0 3f
-XDa10 0 eval rwla10 vdd_drv 0 rwl_gate
+XDa10 0 eval rwla10 rwlba10 vdd_drv 0 rwl_gate
 XPa10 rna10 vdd_drv vdd_drv vdd_drv sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XNa10 rna10 vdd_drv 0 0 sg13_lv_nmos w=0.50u l=0.13u as=0.170p ad=0.085p ps=1.68u pd=0.84u
 XAa10 rma10 vrwl rna10 0 sg13_lv_nmos w=0.50u l=8u ng=2 as=0.170p ad=0.095p ps=2.36u pd=1.26u
 XSa10 rbla rwla10 rma10 0 sg13_lv_nmos w=0.30u l=0.13u as=0.051p ad=0.102p ps=0.64u pd=1.28u
 XMa10 rbla rwlba10 rbla 0 sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 Cw_rwla10 rwla10 0 3f
-XDa11 0 eval rwla11 vdd_drv 0 rwl_gate
+XDa11 0 eval rwla11 rwlba11 vdd_drv 0 rwl_gate
 XPa11 rna11 vdd_drv vdd_drv vdd_drv sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XNa11 rna11 vdd_drv 0 0 sg13_lv_nmos w=0.50u l=0.13u as=0.170p ad=0.085p ps=1.68u pd=0.84u
 XAa11 rma11 vrwl rna11 0 sg13_lv_nmos w=0.50u l=8u ng=2 as=0.170p ad=0.095p ps=2.36u pd=1.26u
 XSa11 rbla rwla11 rma11 0 sg13_lv_nmos w=0.30u l=0.13u as=0.051p ad=0.102p ps=0.64u pd=1.28u
 XMa11 rbla rwlba11 rbla 0 sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 Cw_rwla11 rwla11 0 3f
-XDa12 0 eval rwla12 vdd_drv 0 rwl_gate
+XDa12 0 eval rwla12 rwlba12 vdd_drv 0 rwl_gate
 XPa12 rna12 vdd_drv vdd_drv vdd_drv sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XNa12 rna12 vdd_drv 0 0 sg13_lv_nmos w=0.50u l=0.13u as=0.170p ad=0.085p ps=1.68u pd=0.84u
 XAa12 rma12 vrwl rna12 0 sg13_lv_nmos w=0.50u l=8u ng=2 as=0.170p ad=0.095p ps=2.36u pd=1.26u
 XSa12 rbla rwla12 rma12 0 sg13_lv_nmos w=0.30u l=0.13u as=0.051p ad=0.102p ps=0.64u pd=1.28u
 XMa12 rbla rwlba12 rbla 0 sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 Cw_rwla12 rwla12 0 3f
-XDa13 0 eval rwla13 vdd_drv 0 rwl_gate
+XDa13 0 eval rwla13 rwlba13 vdd_drv 0 rwl_gate
 XPa13 rna13 vdd_drv vdd_drv vdd_drv sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XNa13 rna13 vdd_drv 0 0 sg13_lv_nmos w=0.50u l=0.13u as=0.170p ad=0.085p ps=1.68u pd=0.84u
 XAa13 rma13 vrwl rna13 0 sg13_lv_nmos w=0.50u l=8u ng=2 as=0.170p ad=0.095p ps=2.36u pd=1.26u
 XSa13 rbla rwla13 rma13 0 sg13_lv_nmos w=0.30u l=0.13u as=0.051p ad=0.102p ps=0.64u pd=1.28u
 XMa13 rbla rwlba13 rbla 0 sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 Cw_rwla13 rwla13 0 3f
-XDa14 0 eval rwla14 vdd_drv 0 rwl_gate
+XDa14 0 eval rwla14 rwlba14 vdd_drv 0 rwl_gate
 XPa14 rna14 vdd_drv vdd_drv vdd_drv sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XNa14 rna14 vdd_drv 0 0 sg13_lv_nmos w=0.50u l=0.13u as=0.170p ad=0.085p ps=1.68u pd=0.84u
 XAa14 rma14 vrwl rna14 0 sg13_lv_nmos w=0.50u l=8u ng=2 as=0.170p ad=0.095p ps=2.36u pd=1.26u
 XSa14 rbla rwla14 rma14 0 sg13_lv_nmos w=0.30u l=0.13u as=0.051p ad=0.102p ps=0.64u pd=1.28u
 XMa14 rbla rwlba14 rbla 0 sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 Cw_rwla14 rwla14 0 3f
-XDa15 0 eval rwla15 vdd_drv 0 rwl_gate
+XDa15 0 eval rwla15 rwlba15 vdd_drv 0 rwl_gate
 XPa15 rna15 vdd_drv vdd_drv vdd_drv sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XNa15 rna15 vdd_drv 0 0 sg13_lv_nmos w=0.50u l=0.13u as=0.170p ad=0.085p ps=1.68u pd=0.84u
 XAa15 rma15 vrwl rna15 0 sg13_lv_nmos w=0.50u l=8u ng=2 as=0.170p ad=0.095p ps=2.36u pd=1.26u
@@ -247,49 +247,49 @@ XAb8 rmb8 vrwl rnb8 0 sg13_lv_nmos w=0.50u l=8u ng=2 as=0.170p ad=0.095p ps=2.36
 XSb8 rblb rwlb8 rmb8 0 sg13_lv_nmos w=0.30u l=0.13u as=0.051p ad=0.102p ps=0.64u pd=1.28u
 XMb8 rblb rwlbb8 rblb 0 sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 Cw_rwlb8 rwlb8 0 3f
-XDb9 0 eval rwlb9 vdd_drv 0 rwl_gate
+XDb9 0 eval rwlb9 rwlbb9 vdd_drv 0 rwl_gate
 XPb9 rnb9 vdd_drv vdd_drv vdd_drv sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XNb9 rnb9 vdd_drv 0 0 sg13_lv_nmos w=0.50u l=0.13u as=0.170p ad=0.085p ps=1.68u pd=0.84u
 XAb9 rmb9 vrwl rnb9 0 sg13_lv_nmos w=0.50u l=8u ng=2 as=0.170p ad=0.095p ps=2.36u pd=1.26u
 XSb9 rblb rwlb9 rmb9 0 sg13_lv_nmos w=0.30u l=0.13u as=0.051p ad=0.102p ps=0.64u pd=1.28u
 XMb9 rblb rwlbb9 rblb 0 sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 Cw_rwlb9 rwlb9 0 3f
-XDb10 0 eval rwlb10 vdd_drv 0 rwl_gate
+XDb10 0 eval rwlb10 rwlbb10 vdd_drv 0 rwl_gate
 XPb10 rnb10 vdd_drv vdd_drv vdd_drv sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XNb10 rnb10 vdd_drv 0 0 sg13_lv_nmos w=0.50u l=0.13u as=0.170p ad=0.085p ps=1.68u pd=0.84u
 XAb10 rmb10 vrwl rnb10 0 sg13_lv_nmos w=0.50u l=8u ng=2 as=0.170p ad=0.095p ps=2.36u pd=1.26u
 XSb10 rblb rwlb10 rmb10 0 sg13_lv_nmos w=0.30u l=0.13u as=0.051p ad=0.102p ps=0.64u pd=1.28u
 XMb10 rblb rwlbb10 rblb 0 sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 Cw_rwlb10 rwlb10 0 3f
-XDb11 0 eval rwlb11 vdd_drv 0 rwl_gate
+XDb11 0 eval rwlb11 rwlbb11 vdd_drv 0 rwl_gate
 XPb11 rnb11 vdd_drv vdd_drv vdd_drv sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XNb11 rnb11 vdd_drv 0 0 sg13_lv_nmos w=0.50u l=0.13u as=0.170p ad=0.085p ps=1.68u pd=0.84u
 XAb11 rmb11 vrwl rnb11 0 sg13_lv_nmos w=0.50u l=8u ng=2 as=0.170p ad=0.095p ps=2.36u pd=1.26u
 XSb11 rblb rwlb11 rmb11 0 sg13_lv_nmos w=0.30u l=0.13u as=0.051p ad=0.102p ps=0.64u pd=1.28u
 XMb11 rblb rwlbb11 rblb 0 sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 Cw_rwlb11 rwlb11 0 3f
-XDb12 0 eval rwlb12 vdd_drv 0 rwl_gate
+XDb12 0 eval rwlb12 rwlbb12 vdd_drv 0 rwl_gate
 XPb12 rnb12 vdd_drv vdd_drv vdd_drv sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XNb12 rnb12 vdd_drv 0 0 sg13_lv_nmos w=0.50u l=0.13u as=0.170p ad=0.085p ps=1.68u pd=0.84u
 XAb12 rmb12 vrwl rnb12 0 sg13_lv_nmos w=0.50u l=8u ng=2 as=0.170p ad=0.095p ps=2.36u pd=1.26u
 XSb12 rblb rwlb12 rmb12 0 sg13_lv_nmos w=0.30u l=0.13u as=0.051p ad=0.102p ps=0.64u pd=1.28u
 XMb12 rblb rwlbb12 rblb 0 sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 Cw_rwlb12 rwlb12 0 3f
-XDb13 0 eval rwlb13 vdd_drv 0 rwl_gate
+XDb13 0 eval rwlb13 rwlbb13 vdd_drv 0 rwl_gate
 XPb13 rnb13 vdd_drv vdd_drv vdd_drv sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XNb13 rnb13 vdd_drv 0 0 sg13_lv_nmos w=0.50u l=0.13u as=0.170p ad=0.085p ps=1.68u pd=0.84u
 XAb13 rmb13 vrwl rnb13 0 sg13_lv_nmos w=0.50u l=8u ng=2 as=0.170p ad=0.095p ps=2.36u pd=1.26u
 XSb13 rblb rwlb13 rmb13 0 sg13_lv_nmos w=0.30u l=0.13u as=0.051p ad=0.102p ps=0.64u pd=1.28u
 XMb13 rblb rwlbb13 rblb 0 sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 Cw_rwlb13 rwlb13 0 3f
-XDb14 0 eval rwlb14 vdd_drv 0 rwl_gate
+XDb14 0 eval rwlb14 rwlbb14 vdd_drv 0 rwl_gate
 XPb14 rnb14 vdd_drv vdd_drv vdd_drv sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XNb14 rnb14 vdd_drv 0 0 sg13_lv_nmos w=0.50u l=0.13u as=0.170p ad=0.085p ps=1.68u pd=0.84u
 XAb14 rmb14 vrwl rnb14 0 sg13_lv_nmos w=0.50u l=8u ng=2 as=0.170p ad=0.095p ps=2.36u pd=1.26u
 XSb14 rblb rwlb14 rmb14 0 sg13_lv_nmos w=0.30u l=0.13u as=0.051p ad=0.102p ps=0.64u pd=1.28u
 XMb14 rblb rwlbb14 rblb 0 sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 Cw_rwlb14 rwlb14 0 3f
-XDb15 0 eval rwlb15 vdd_drv 0 rwl_gate
+XDb15 0 eval rwlb15 rwlbb15 vdd_drv 0 rwl_gate
 XPb15 rnb15 vdd_drv vdd_drv vdd_drv sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XNb15 rnb15 vdd_drv 0 0 sg13_lv_nmos w=0.50u l=0.13u as=0.170p ad=0.085p ps=1.68u pd=0.84u
 XAb15 rmb15 vrwl rnb15 0 sg13_lv_nmos w=0.50u l=8u ng=2 as=0.170p ad=0.095p ps=2.36u pd=1.26u
