@@ -805,3 +805,32 @@ after calibration at K = 4 and 12, +0.35 and +0.12 at mid-scale, done at
 Fix: that stage, in the circuit from the commit after this study, with
 junction areas that follow the new widths.
 
+
+42. Enabled weight-0 rows moved the threshold
+=============================================
+
+Seen: a study with four read paths on the real phases, level, timing line
+and word-line drivers at tt: eleven enabled weight-0 rows lowered the main
+bitline at the strobe by 10.5 mV against four weight-1 rows alone, 0.44
+count, and 0.47 count at ff_hot. The new weight0 bench, before the fix:
+0.040 count a row at tt and 0.043 at ff_hot (signoff sim, schematic).
+
+Cause: each enabled row's switch couples its overlap and its channel's
+share onto the floating bitline as its word line falls after the trip,
+before the strobe. Weight-1 rows have partners in the replica and in the
+calibration, but weight-0 rows exist only in the main column, so no trim
+can remove their share, and it grows with every enabled weight-0 row.
+
+Fix: every row and the half cell have a 0.15 um dummy on the bitline, both
+ends on rbl, gated by the row's complement word line (the driver's NAND
+node). It takes back the switch's charge at the fall, and at the rise as
+well. The half cell's switch is now the row's 0.3 um, because a half switch
+would need a dummy below the kit's least width. weight0 bench: -0.0004 to
++0.0008 count a row over the five corners. The dummy's junctions cost about
+6 % of the count step (drivers bench, tt: 23.85 to 22.53 mV).
+
+The complement line first had the word line's 15 um wire estimate. That
+added 4.5 fJ a switching line (drivers bench, tt: 11.39 to 15.85 fJ), about
+0.12 pJ a decision at K = 12, past the 1 pJ limit. The drivers now abut the
+column on its bitline side, where the switch and the dummy sit, so both
+lines are estimated at 5 um: 10.12 fJ a line at tt with the dummy.

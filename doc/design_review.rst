@@ -453,3 +453,51 @@ are kept below with their status.
        is now about 8 % of the line.
      - Open, estimate only.
      - none yet
+
+7. Review of the read port's turn-off dummy
+===========================================
+
+The turn-off dummy of finding G1 (a 0.15 um device on the bitline in every
+row and in the half cell, gated by the row's complement word line, with the
+half cell's switch at the row's width) was reviewed before it was built, by
+a reviewer who had no part in it and had the specification and the changed
+plan. The reviewer ran one block bench (four precharged bitlines, copies of
+the word-line driver, current sinks for the weight-1 rows) at tt, ss_cold
+and ff_hot. The charge bookkeeping held: 0.007 mV a row at tt and 0.045 mV
+(0.0016 count) at ff_hot with the line 0.33 V low, against 0.79 and
+0.84 mV without the dummy. The findings are kept below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 27 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix or reason
+     - Covered by
+   * - H1
+     - serious
+     - Energy at tt, K = 12. With the word line's 15 um wire estimate the
+       complement line adds 3.8 fC a switching line, about 0.12 pJ over
+       26 lines, and 0.96 pJ becomes about 1.08 pJ.
+     - The drivers abut the column on its bitline side, where the switch
+       and the dummy sit, and both lines are estimated at 5 um. drivers
+       bench at tt: 10.12 fJ a line with the dummy, against 11.39 fJ
+       before the change. The drawn column must keep the read port on that
+       side.
+     - decide at tt (energy); drivers (wl_fj)
+   * - H2
+     - minor
+     - The NAND node carries more load, so the word line falls later and
+       the strobe's margin after the word line's 10 % point shrinks (0.46 to
+       about 0.37 ns with the 15 um estimate).
+     - With 5 um lines the margin is 0.511 ns at tt and 0.509 ns at its
+       least, at fs_cold (drivers bench, five corners).
+     - drivers (strobe_after_rwl_off_ns)
+   * - H3
+     - minor
+     - Re-centring the step with Ct lengthens the window by the same
+       share, against 3 to 8 ns and 6 ns for the 50 MHz stretch row.
+     - The window after re-centring is given with the step in the README.
+     - drivers (evaluation_time)
