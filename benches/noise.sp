@@ -85,7 +85,7 @@ rnoise  nref   0 1k
 vgate   gate   0 {vdd - 0.3}
 vdrain  drain  0 {vdd - 0.3}
 vdsense drain  dd 0
-xin     dd gate 0 0 sg13_lv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xin     dd gate 0 0 sg13_lv_nmos w=3u l=0.5u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 hin     nin    0 vdsense 1
 
 * ----------------------------------------------------------------------------
