@@ -805,3 +805,93 @@ after calibration at K = 4 and 12, +0.35 and +0.12 at mid-scale, done at
 Fix: that stage, in the circuit from the commit after this study, with
 junction areas that follow the new widths.
 
+
+42. Cell sigma counted the switch-on charge and the level's draw
+================================================================
+
+Seen: cellread, tt, 30 samples, on commit 8be1375: i_read_ua 1.61 uA on
+average with a sigma of 0.0155 of the mean, while the cells move about
+1.05 uA in the window (design review, finding G5 and item W1).
+
+Cause: the bench integrated the current of a bitline held 0.2 V below vdd
+over 7 ns from the word line's rise. That counts the switch-on charge (the
+switch's channel and the long device's drain node), which the precharge
+supplies during its hold and no count carries, and being almost the same
+in every draw it dilutes the spread. Each sample also redrew rwl_bias,
+whose level moves every read port of both columns and the timing ports
+alike, so the replica-timed window cancels it in counts.
+
+Fix: cellread runs phase_gen, the timing replica and rwl_bias as in the
+core. The cell sits on a floating bitline with the column's capacitor,
+precharge and comparator input device, and its charge is taken through its
+own bitline pin from the precharge's release to the strobe, as the
+comparator sees it, over the window from the release to its word line's
+fall. 32 read ports with their own drivers load the level beside the cell
+and the two timing ports, on a line held at vdd. i_read_ua is the cell's
+charge over the ports' mean, scaled by the ports' mean from a second run
+of the deck with the kit's mismatch removed, so it keeps the cell's mean
+current. The ports' mean still holds 1/32 of a cell's variance, which
+raises the figure by 1.5 %. The second run sets the rhigh sections'
+drawn deviations to 1, which is what the kit gives a section without
+mismatch and the mean of its draws. The cell alone with the level drawn
+(read_current_sigma_raw) and the ports' mean (read_level_sigma, the
+budget's level term) are reported rows. A sample costs about 13 s on one
+thread, against about 2.6 s before, and about 15 s with the fault
+below.
+
+The table gives the three figures from ``signoff sim signoff/algaro.toml
+cellread --corner C --samples 30`` on commit fd28766, schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 18 22 22 22
+
+   * - Corner
+     - Mean current
+     - read_current_sigma
+     - read_current_sigma_raw
+     - read_level_sigma
+   * - tt
+     - 1.055 uA
+     - 0.0117
+     - 0.0206
+     - 0.0167
+   * - ss_cold
+     - 0.984 uA
+     - 0.0133
+     - 0.0222
+     - 0.0178
+   * - ff_hot
+     - 0.928 uA
+     - 0.0104
+     - 0.0210
+     - 0.0176
+   * - sf_hot
+     - 1.022 uA
+     - 0.0107
+     - 0.0195
+     - 0.0157
+   * - fs_cold
+     - 0.983 uA
+     - 0.0129
+     - 0.0221
+     - 0.0182
+
+The raw figure is above 0.02 at every corner but sf_hot. With the read
+device at the kit's minimum length (tests/faults/read_length.patch, applied
+to a copy) read_current_sigma is 0.167 at tt, so the fault is still caught;
+it was not run at the other corners.
+
+43. Noise bench's comparator input device
+=========================================
+
+Seen: the noise bench's stand-in for the comparator's input device was
+4 by 0.5 um, while strongarm has 3 by 0.5 um (design review, finding G5).
+
+Cause: the stand-in was not changed with the comparator's input pair.
+
+Fix: the stand-in is 3 by 0.5 um with the comparator's junction areas.
+readout_noise went from 0.988 to 0.995 mV at tt and from 1.272 to
+1.258 mV at ff_hot (noise bench on commit c111553, schematic). The input pair's term barely
+moves, because its integration time follows the device's current while its
+gm over current stays (17.2 ps in place of 12.6 ps at tt).
