@@ -306,14 +306,16 @@ xld31 lbl   lwb31 lbl   0   sg13_lv_nmos w=0.15u l=0.13u      ad=0.051p as=0.051
 
 .control
 
-* second window, release to the strobe at 10 % of vdd
-tran 0.5n 78n
+* first window, release to the strobe at 10 % of vdd
+* The second window gave the same three spreads at tt within 0.3 %, for
+* half again the run time.
+tran 0.5n 38n
 let vsup = v(vbench)[0]
 let half = 0.5 * vsup
 let tenth = 0.1 * vsup
-meas tran t_rel when v(pre_b)=$&half rise=1 td=60n
-meas tran t_off when v(rwl)=$&half fall=1 td=60n
-meas tran t_end when v(strobe)=$&tenth rise=1 td=60n
+meas tran t_rel when v(pre_b)=$&half rise=1 td=20n
+meas tran t_off when v(rwl)=$&half fall=1 td=20n
+meas tran t_end when v(strobe)=$&tenth rise=1 td=20n
 meas tran q_cell integ i(v_cell) from=$&t_rel to=$&t_end
 meas tran q_lbl integ i(v_lbl) from=$&t_rel to=$&t_end
 meas tran q_held find v(xcell.q) at=$&t_end
@@ -330,7 +332,7 @@ echo "vrwl_eval = $&vrwl_eval"
 echo "i_raw_ua = $&i_raw_ua"
 echo "i_loads_ua = $&i_loads_ua"
 
-* loads with the kit's mismatch removed, first window
+* loads with the kit's mismatch removed
 * MOS mismatch follows global parameters, which a reset applies. The level's
 * rhigh sections keep their draw through a reset, so each one's three
 * deviations are set to 1, the value that the kit gives a section without
