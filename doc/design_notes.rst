@@ -835,12 +835,13 @@ raises the figure by 1.5 %. The second run sets the rhigh sections'
 drawn deviations to 1, which is what the kit gives a section without
 mismatch and the mean of its draws. The cell alone with the level drawn
 (read_current_sigma_raw) and the ports' mean (read_level_sigma, the
-budget's level term) are reported rows. A sample costs about 13 s on one
-thread, against about 2.6 s before, and about 15 s with the fault
-below.
+budget's level term) are reported rows. The first window after the
+operating point is read; the second gave the same three spreads at tt
+within 0.3 %. A sample costs about 9 s on one thread, against about 2.6 s
+before, and about 10 s with the fault below.
 
 The table gives the three figures from ``signoff sim signoff/algaro.toml
-cellread --corner C --samples 30`` on commit fd28766, schematic.
+cellread --corner C --samples 30`` on commit fdbdcd0, schematic.
 
 .. list-table::
    :header-rows: 1
@@ -854,23 +855,23 @@ cellread --corner C --samples 30`` on commit fd28766, schematic.
    * - tt
      - 1.055 uA
      - 0.0117
-     - 0.0206
+     - 0.0207
      - 0.0167
    * - ss_cold
      - 0.984 uA
      - 0.0133
-     - 0.0222
-     - 0.0178
+     - 0.0221
+     - 0.0177
    * - ff_hot
      - 0.928 uA
      - 0.0104
      - 0.0210
-     - 0.0176
+     - 0.0177
    * - sf_hot
      - 1.022 uA
      - 0.0107
      - 0.0195
-     - 0.0157
+     - 0.0158
    * - fs_cold
      - 0.983 uA
      - 0.0129
@@ -880,7 +881,7 @@ cellread --corner C --samples 30`` on commit fd28766, schematic.
 The raw figure is above 0.02 at every corner but sf_hot. With the read
 device at the kit's minimum length (tests/faults/read_length.patch, applied
 to a copy) read_current_sigma is 0.167 at tt, so the fault is still caught;
-it was not run at the other corners.
+it was not run on this deck at the other corners.
 
 43. Noise bench's comparator input device
 =========================================
