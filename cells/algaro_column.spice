@@ -29,13 +29,11 @@ xrow14 wbl rbl rwl14 rwlb14 vrwl wwl14 wwlb14 fbl14 inc14 vvss vdd vss st13t
 xrow15 wbl rbl rwl15 rwlb15 vrwl wwl15 wwlb15 fbl15 inc15 vvss vdd vss st13t
 
 * read bitline capacitor
-* About 0.18 pF of cap_cmim, about 0.27 pF on rbl with the wire, the
-* drains, the precharge devices and the comparator input. With the timing
-* replica's Ct it gives about 24 mV a count at tt, with cells at about
-* 1.0 uA in the window (1.6 uA on cellread, which counts the switch-on
-* charge as well). The
-* step follows the ratio of the two capacitors, the window their ratio to
-* the cell current.
+* About 0.18 pF of cap_cmim, about 0.28 pF on rbl with the wire, the
+* drains, the dummies, the precharge devices and the comparator input.
+* With the timing replica's Ct it sets the count step, with cells at about
+* 1.0 uA in the window. The step follows the ratio of the two capacitors,
+* the window their ratio to the cell current.
 xcbl    rbl vss cap_cmim w=11u l=11u
 
 * wire estimates, 16 rows at a 5 um pitch plus 10 um to the capacitor

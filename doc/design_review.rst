@@ -379,8 +379,13 @@ are kept below with their status.
        0.0249 at ff_hot and 0.0266 at ss_cold, over the 0.02 row; with the
        level held it is 0.0130 to 0.0160. The level's mismatch is common to
        both columns and moves no threshold in counts.
-     - Open. The bench is not changed yet.
-     - review_read_sigma_window in signoff/pending
+     - cellread takes one cell's charge from the precharge's release to
+       the strobe on a floating bitline, against the mean of 32 ports on
+       the same level (design notes, note 43): 0.0104 to 0.0133 over the
+       five corners. The level's own draw, 0.016 to 0.018 of the mean, is
+       a reported row and a term of the threshold-error budget.
+     - cellread (read_current_sigma, read_current_sigma_raw,
+       read_level_sigma)
    * - W2
      - serious
      - The step follows the supply after calibration: on a small column,
