@@ -131,12 +131,17 @@ cstepr 0       xcore.rbl_r 20f
 + v(trim0_i) v(trim1_i) v(trim2_i) v(trim3_i) v(trim4_i) v(trim5_i) v(trim6_i) v(trim7_i)
 + v(trim8_i) v(trim9_i) v(trim10_i)
 
-* After done: nine trimmed search cycles, nine untrimmed and eight decisions;
-* the run ends half a cycle after the rising edge that latches the last one.
+* After done, with searches: a read at count K, six trimmed search cycles,
+* eight decisions, a read at count K+1, seven untrimmed search cycles and
+* the decision with every row enabled. Without: the two reads, the eight
+* decisions, the writes still due (12 - K cycles below K = 12) and the last
+* decision. The run ends half a cycle after the rising edge that latches the
+* last one.
 * ngspice's own Sparse 1.3 solver: KLU gained about 2 % here, and with it
 * the operating point once left every cell metastable (see the power-up
 * state above)
-.tran 0.2n {(done_cycles + 28.5) * period}
+.param after_done = {searches > 0.5 ? 24 : kcode < 12 ? 23 - kcode : 11}
+.tran 0.2n {(done_cycles + after_done + 2.5) * period}
 
 .control
 * d_cosim and its bridges cut trtol to 1 for the whole deck; 7 is ngspice's

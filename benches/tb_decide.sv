@@ -26,17 +26,41 @@ module tb_decide (
   // --------------------------------------------------------------------------
   // Phases after done
   // --------------------------------------------------------------------------
+  // With +decisions_only the searches are left out: at 50 MHz the coupling
+  // step cannot land inside the evaluation, and decide50 judges decisions
+  // alone.
 
-  localparam int SEARCH_CYCLES   = 8;
-  localparam int DECISION_CYCLES = 8;
+  localparam int TRIMMED_CYCLES   = 6;
+  localparam int UNTRIMMED_CYCLES = 7;
+  localparam int DECISION_CYCLES  = 8;
 
+  // Search windows in step codes (about 0.27 mV a code). The trimmed trip
+  // sits half a count (35 to 55 codes for a 19 to 29 mV count) below the
+  // bitline at count K. Outside -80 to -16 the error is beyond 0.2 count for
+  // any such count, and the trip is never bracketed, so the figure fails. The
+  // untrimmed window follows the trimmed trip, offset by the mid-scale error
+  // seen so far (0 to 0.5 count, always above the calibrated one).
+  localparam logic signed [9:0] TRIMMED_LOW     = -10'sd80;
+  localparam logic signed [9:0] TRIMMED_HIGH    = -10'sd16;
+  localparam logic signed [9:0] UNTRIMMED_BELOW = 10'sd96;
+  localparam logic signed [9:0] UNTRIMMED_ABOVE = 10'sd32;
+
+  // phase codes read by scripts/decide_measure.py
   typedef enum logic [2:0] {
     CALIBRATE = 3'd0,
     TRIMMED   = 3'd1,
     UNTRIMMED = 3'd2,
     DECIDE    = 3'd3,
-    FINISHED  = 3'd4
+    IDLE      = 3'd4,
+    READ_K    = 3'd5,
+    READ_K1   = 3'd6,
+    ZEROS     = 3'd7
   } phase_t;
+
+  typedef enum logic [3:0] {
+    S_CALIBRATE, S_READ_K, S_TRIMMED, S_DECIDE, S_READ_K1, S_UNTRIMMED,
+    S_WAIT_ROWS, S_WAIT_ZEROS, S_ZEROS, S_FINISHED
+  } stage_t;
 
   logic        we, wdata;
   logic [3:0]  waddr;
@@ -49,20 +73,27 @@ module tb_decide (
     .wsel, .wbit, .mask, .rep, .sel, .half_en, .done, .trim
   );
 
+  logic        searches;
+  stage_t      stage;
   phase_t      phase;
   logic [4:0]  cycle;
   logic [3:0]  k_held;
-  logic signed [9:0] low, high;
+  logic [4:0]  written;
+  logic signed [9:0] low, high, trip;
   logic [15:0] x;
   logic        expect_one;
+
+  initial searches = !$test$plusargs("decisions_only");
 
   wire signed [9:0] middle = (low + high) >>> 1;
 
   // --------------------------------------------------------------------------
   // Row sets
   // --------------------------------------------------------------------------
-  // Weight-0 rows are 2K+1, 2K+2 and 2K+3 modulo 16: outside rows K to 2K-1,
-  // and outside row 2K, which the count K+1 read adds to them.
+  // The searches read rows K to 2K-1 and row 2K, which keep weight 1. Rows
+  // 2K+1 to 2K+3 are written to 0 first for the decisions on mixed rows; the
+  // rest of rows 2K+1 to K+15, then row 2K, follow for the decision with every
+  // row enabled, so that only rows K to 2K-1 hold weight 1 at the end.
 
   function automatic logic [15:0] rotate_set(input logic [3:0] start, input logic [3:0] count);
     logic [31:0] run;
@@ -72,6 +103,11 @@ module tb_decide (
 
   function automatic logic [15:0] zero_rows(input logic [3:0] kk);
     return rotate_set(4'(2 * kk + 1), 4'd3);
+  endfunction
+
+  function automatic logic [3:0] zero_row(input logic [3:0] kk, input logic [4:0] index);
+    if (index == 5'(15 - kk)) return 4'(2 * kk);
+    else                      return 4'(2 * kk + 1 + index);
   endfunction
 
   // Walks from row start and enables rows until count weight-1 rows are on,
@@ -95,46 +131,105 @@ module tb_decide (
   endfunction
 
   // --------------------------------------------------------------------------
+  // Writes
+  // --------------------------------------------------------------------------
+  // One write a cycle, requested here and made by the logic in the next
+  // cycle's high half, ahead of that cycle's read. The first goes out in the
+  // cycle that done rises, which the logic already accepts. The first three
+  // are due before the decisions on mixed rows; the others wait for the last
+  // of those, and row 2K for the read at count K+1 as well.
+
+  wire [4:0] zero_count = 5'(16 - k_held);
+  wire       mixed_done = (stage == S_DECIDE && cycle == 5'(DECISION_CYCLES - 1))
+                          || stage == S_READ_K1 || stage == S_UNTRIMMED
+                          || stage == S_WAIT_ZEROS;
+  wire       k1_read    = searches ? (stage == S_READ_K1 || stage == S_UNTRIMMED
+                                      || stage == S_WAIT_ZEROS)
+                                   : mixed_done;
+  wire       write_now  = (stage != S_CALIBRATE || done) && written < zero_count
+                          && (written < 5'd3 || (mixed_done
+                              && (written != 5'(15 - k_held) || k1_read)));
+  wire [4:0] written_next = written + {4'd0, write_now};
+
+  // --------------------------------------------------------------------------
   // Sequencer
   // --------------------------------------------------------------------------
+  // Searches: read K, trimmed search, decisions, read K+1, untrimmed search,
+  // all rows. Decisions only: read K, read K+1, decisions, all rows.
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      phase  <= CALIBRATE;
-      cycle  <= 5'd0;
-      k_held <= 4'd4;
-      low    <= -10'sd256;
-      high   <= 10'sd256;
+      stage   <= S_CALIBRATE;
+      cycle   <= 5'd0;
+      k_held  <= 4'd4;
+      written <= 5'd0;
+      low     <= TRIMMED_LOW;
+      high    <= TRIMMED_HIGH;
+      trip    <= 10'sd0;
     end else begin
-      if (phase == CALIBRATE && !done) k_held <= (k < 4'd4) ? 4'd4 : (k > 4'd12) ? 4'd12 : k;
-      case (phase)
-        CALIBRATE: if (done) begin
-          phase <= TRIMMED;
+      if (stage == S_CALIBRATE && !done) k_held <= (k < 4'd4) ? 4'd4 : (k > 4'd12) ? 4'd12 : k;
+      written <= written_next;
+      cycle   <= cycle + 5'd1;
+      case (stage)
+        S_CALIBRATE: begin
           cycle <= 5'd0;
+          if (done) stage <= S_READ_K;
         end
 
-        TRIMMED, UNTRIMMED: begin
-          if (cycle != 5'd0) begin
-            if (dec) low  <= middle;
-            else     high <= middle;
-          end
-          if (cycle == SEARCH_CYCLES) begin
-            if (phase == TRIMMED) phase <= UNTRIMMED;
-            else                  phase <= DECIDE;
+        S_READ_K: begin
+          cycle <= 5'd0;
+          if (searches) stage <= S_TRIMMED;
+          else          stage <= S_READ_K1;
+        end
+
+        S_TRIMMED, S_UNTRIMMED: begin
+          if (dec) low  <= middle;
+          else     high <= middle;
+          if (stage == S_TRIMMED && cycle == 5'(TRIMMED_CYCLES - 1)) begin
+            trip  <= dec ? middle : low;
+            stage <= S_DECIDE;
             cycle <= 5'd0;
-            low   <= -10'sd256;
-            high  <= 10'sd256;
-          end else begin
-            cycle <= cycle + 5'd1;
+          end
+          if (stage == S_UNTRIMMED && cycle == 5'(UNTRIMMED_CYCLES - 1)) begin
+            if (written_next == zero_count) stage <= S_ZEROS;
+            else                            stage <= S_WAIT_ZEROS;
+            cycle <= 5'd0;
           end
         end
 
-        DECIDE: begin
-          if (cycle == DECISION_CYCLES - 1) phase <= FINISHED;
-          cycle <= cycle + 5'd1;
+        S_WAIT_ROWS: begin
+          cycle <= 5'd0;
+          if (written_next >= 5'd3) stage <= S_DECIDE;
         end
 
-        default: ;
+        S_DECIDE: begin
+          if (cycle == 5'(DECISION_CYCLES - 1)) begin
+            if (searches)                        stage <= S_READ_K1;
+            else if (written_next == zero_count) stage <= S_ZEROS;
+            else                                 stage <= S_WAIT_ZEROS;
+            cycle <= 5'd0;
+          end
+        end
+
+        S_READ_K1: begin
+          cycle <= 5'd0;
+          if (searches) begin
+            stage <= S_UNTRIMMED;
+            low   <= trip - UNTRIMMED_BELOW;
+            high  <= trip + UNTRIMMED_ABOVE;
+          end else begin
+            if (written_next >= 5'd3) stage <= S_DECIDE;
+            else                      stage <= S_WAIT_ROWS;
+          end
+        end
+
+        S_WAIT_ZEROS: begin
+          cycle <= 5'd0;
+          if (written_next == zero_count) stage <= S_ZEROS;
+        end
+
+        S_ZEROS:  stage <= S_FINISHED;
+        default:  cycle <= 5'd0;
       endcase
     end
   end
@@ -142,35 +237,40 @@ module tb_decide (
   // --------------------------------------------------------------------------
   // Stimulus
   // --------------------------------------------------------------------------
-  // Search cycles 1 to 8 each test middle. Cycle 0 of the trimmed search
-  // reads the bitline at count K and that of the untrimmed one at count K+1,
-  // both on rows from K up and with no step.
+  // A wait lasts only while writes are still due, with no rows enabled.
 
-  wire searching = (phase == TRIMMED || phase == UNTRIMMED) && cycle != 5'd0;
+  wire searching = stage == S_TRIMMED || stage == S_UNTRIMMED;
   wire [15:0] zeros = zero_rows(k_held);
   wire [4:0]  count = {1'b0, k_held} + {4'd0, cycle[0]};
 
   always_comb begin
-    we         = 1'b0;
-    waddr      = 4'd0;
+    we         = write_now;
+    waddr      = zero_row(k_held, written);
     wdata      = 1'b0;
     x          = 16'd0;
     expect_one = 1'b0;
-    if (phase == TRIMMED && cycle < 5'd3) begin
-      we    = 1'b1;
-      waddr = 4'(2 * k_held + 1 + cycle);
-    end
-    if (phase == TRIMMED || phase == UNTRIMMED)
-      x = rotate_set(k_held, k_held);
-    if (phase == UNTRIMMED && cycle == 5'd0)
-      x = rotate_set(k_held, 4'(k_held + 4'd1));
-    if (phase == DECIDE) begin
-      x          = decision_set(4'(3 * cycle), count, zeros);
-      expect_one = cycle[0];
-    end
+    phase      = CALIBRATE;
+    case (stage)
+      S_READ_K:    begin phase = READ_K;    x = rotate_set(k_held, k_held); end
+      S_TRIMMED:   begin phase = TRIMMED;   x = rotate_set(k_held, k_held); end
+      S_UNTRIMMED: begin phase = UNTRIMMED; x = rotate_set(k_held, k_held); end
+      S_READ_K1: begin
+        phase      = READ_K1;
+        x          = rotate_set(k_held, 4'(k_held + 4'd1));
+        expect_one = 1'b1;
+      end
+      S_DECIDE: begin
+        phase      = DECIDE;
+        x          = decision_set(4'(3 * cycle), count, zeros);
+        expect_one = cycle[0];
+      end
+      S_ZEROS:     begin phase = ZEROS;     x = 16'hffff; end
+      S_CALIBRATE: phase = CALIBRATE;
+      default:     phase = IDLE;
+    endcase
   end
 
-  wire [10:0] trim_out = (phase == UNTRIMMED) ? 11'd1024 : trim;
+  wire [10:0] trim_out = (stage == S_UNTRIMMED) ? 11'd1024 : trim;
   wire [8:0]  step     = searching ? 9'(middle + 10'sd256) : 9'd256;
 
   assign out_row  = {wsel, wbit};

@@ -3,7 +3,11 @@
 # decide_measure.py  Figures of the decide bench from its waveforms
 # ============================================================================
 """Reads decide_wave.txt (ngspice wrdata, one time column, named vectors) and
-prints the decide bench's figures as "name = number"."""
+prints the decide bench's figures as "name = number".
+
+    python3 scripts/decide_measure.py [WAVE_FILE] [--decisions-only]
+
+--decisions-only is for the decide50 run, which has no threshold searches."""
 
 import os
 import sys
@@ -11,9 +15,17 @@ import sys
 import numpy as np
 
 PHASE_CALIBRATE, PHASE_TRIMMED, PHASE_UNTRIMMED, PHASE_DECIDE = 0, 1, 2, 3
+PHASE_IDLE, PHASE_READ_K, PHASE_READ_K1, PHASE_ZEROS = 4, 5, 6, 7
 STROBE_READ = 0.1
-SEARCH_CYCLES = 8
+TRIMMED_CYCLES = 6
+UNTRIMMED_CYCLES = 7
 DECISION_CYCLES = 8
+PHASE_NAMES = {PHASE_TRIMMED: "trimmed search", PHASE_UNTRIMMED: "untrimmed search",
+               PHASE_DECIDE: "decisions on mixed rows", PHASE_READ_K: "read at count K",
+               PHASE_READ_K1: "read at count K+1", PHASE_ZEROS: "decision with every row enabled"}
+SEARCHES = {PHASE_TRIMMED: TRIMMED_CYCLES, PHASE_UNTRIMMED: UNTRIMMED_CYCLES}
+# every strobe of these phases is a decision with an expected answer
+DECIDED = {PHASE_READ_K: 1, PHASE_READ_K1: 1, PHASE_DECIDE: DECISION_CYCLES, PHASE_ZEROS: 1}
 REQUIRED = ["clk", "rst_n", "done", "dec", "xcore.strobe", "xcore.rbl_m", "xcore.rbl_r",
             "expect_a", "phase2_a", "phase1_a", "phase0_a", "vdd", "vfbsrc", "vdd_a#branch",
             "vfb_s#branch"] + [f"trim{b}_i" for b in range(11)]
@@ -97,7 +109,22 @@ def bracket_trip(points):
     return 0.5 * (max(ones) + min(zeros))
 
 
-def measure(waves):
+def outside(search, v_k, count_step):
+    """Where the search's levels lie, in counts below the bitline at K, and
+    which side of them the trip is on."""
+    depths = [(v_k - r["main"]) / count_step for r in search]
+    if not depths:
+        return "no search strobes"
+    side = "above" if all(r["dec"] == 1 for r in search) else "below"
+    return (f"levels {min(depths):.3f} to {max(depths):.3f} count below K, "
+            f"trip {side} them")
+
+
+def measure(waves, searches=True, notes=None):
+    """Figures of one run. With searches False (decisions only) the run must
+    hold no search strobes and gives no threshold figures. Lines for the log
+    are appended to notes."""
+    notes = [] if notes is None else notes
     time = waves["time"]
     supply = float(np.max(waves["vdd"]))
     half = 0.5 * supply
@@ -137,41 +164,50 @@ def measure(waves):
     def phase_records(phase):
         return [r for r in records if r["phase"] == phase]
 
-    trimmed = phase_records(PHASE_TRIMMED)
-    untrimmed = phase_records(PHASE_UNTRIMMED)
-    decisions = phase_records(PHASE_DECIDE)
-    for name, group, count in (("trimmed search", trimmed, SEARCH_CYCLES + 1),
-                               ("untrimmed search", untrimmed, SEARCH_CYCLES + 1),
-                               ("decision", decisions, DECISION_CYCLES)):
-        if len(group) != count:
-            raise MeasureError(f"{name}: {len(group)} strobes, expected {count}")
+    searched = SEARCHES if searches else {PHASE_TRIMMED: 0, PHASE_UNTRIMMED: 0}
+    for phase, count in {**searched, **DECIDED}.items():
+        found = len(phase_records(phase))
+        if found != count:
+            raise MeasureError(f"{PHASE_NAMES[phase]}: {found} strobes, expected {count}")
 
-    v_k = trimmed[0]["main"]
-    v_k1 = untrimmed[0]["main"]
+    read_k = phase_records(PHASE_READ_K)[0]
+    read_k1 = phase_records(PHASE_READ_K1)[0]
+    v_k = read_k["main"]
+    v_k1 = read_k1["main"]
     count_step = v_k - v_k1
     if count_step <= 0:
         raise MeasureError(f"bitline at K+1 ({v_k1:.4f} V) is not below K ({v_k:.4f} V)")
 
-    code = code_at(waves, trimmed[0]["strobe"], half)
+    code = code_at(waves, read_k["strobe"], half)
     figures = {
         "done_cycles": done_cycles,
         "trim_code": code,
         "trim_offset_codes": code - MID_SCALE,
         "count_step_mv": 1e3 * count_step,
         "bitline_k_v": v_k,
-        "replica_k_v": trimmed[0]["replica"],
+        "replica_k_v": read_k["replica"],
     }
-    trip = bracket_trip([(r["main"], r["dec"]) for r in trimmed[1:]])
-    if trip is None:
-        raise MeasureError("the trimmed search never brackets the trip level")
-    figures["threshold_error_counts"] = (v_k - trip) / count_step - 0.5
-    trip = bracket_trip([(r["main"], r["dec"]) for r in untrimmed[1:]])
-    if trip is not None:
-        figures["untrimmed_error_counts"] = (v_k - trip) / count_step - 0.5
+    if searches:
+        trimmed = phase_records(PHASE_TRIMMED)
+        untrimmed = phase_records(PHASE_UNTRIMMED)
+        trip = bracket_trip([(r["main"], r["dec"]) for r in trimmed])
+        if trip is None:
+            raise MeasureError("the trimmed search never brackets the trip level: "
+                               + outside(trimmed, v_k, count_step))
+        figures["threshold_error_counts"] = (v_k - trip) / count_step - 0.5
+        trip = bracket_trip([(r["main"], r["dec"]) for r in untrimmed])
+        if trip is not None:
+            figures["untrimmed_error_counts"] = (v_k - trip) / count_step - 0.5
+        else:
+            notes.append("the untrimmed search never brackets the trip level: "
+                         + outside(untrimmed, v_k, count_step))
 
-    right = sum(1 for r in decisions if r["dec"] == r["expect"])
-    figures["correct_pct"] = 100.0 * right / len(decisions)
+    judged = [r for r in records if r["phase"] in DECIDED]
+    right = sum(1 for r in judged if r["dec"] == r["expect"])
+    figures["correct_pct"] = 100.0 * right / len(judged)
 
+    # energy over the decisions on mixed rows alone, which run back to back
+    decisions = phase_records(PHASE_DECIDE)
     start = max(clock_edges[clock_edges < decisions[0]["strobe"]])
     stop = decisions[-1]["next_edge"]
     window = (time >= start) & (time <= stop)
@@ -183,17 +219,23 @@ def measure(waves):
 
 
 def main(argv):
+    searches = "--decisions-only" not in argv[1:]
+    paths = [word for word in argv[1:] if word != "--decisions-only"]
+    if len(paths) > 1 or any(word.startswith("-") for word in paths):
+        print(f"decide_measure: unknown arguments {' '.join(argv[1:])}", file=sys.stderr)
+        return 1
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    path = argv[1] if len(argv) > 1 else os.path.join(folder, "decide_wave.txt")
+    path = paths[0] if paths else os.path.join(folder, "decide_wave.txt")
+    notes = []
     try:
-        figures = measure(read_waves(path))
+        figures = measure(read_waves(path), searches, notes)
     except MeasureError as error:
         print(f"decide_measure: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    if "untrimmed_error_counts" not in figures:
-        print("note: the untrimmed search did not bracket the trip level")
+    for note in notes:
+        print(f"note: {note}")
     return 0
 
 

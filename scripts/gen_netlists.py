@@ -153,7 +153,9 @@ def decide_logic():
     out.append("* in one d_cosim instance; trim lines buffered on the logic rail as in the top level.")
     out.append(wrap([".subckt decide_logic"] + ports))
     out.append(BRIDGES.format(prefix="dl"))
-    out.append('.model dl_cosim d_cosim simulation="ivlng" delay=20p sim_args=["$ROOT/build/benches/tb_decide.vvp"]')
+    # the including deck sets searches = 0 for the decisions alone (decide50)
+    cosim = '.model dl_cosim d_cosim simulation="ivlng" delay=20p sim_args=["$ROOT/build/benches/tb_decide.vvp"{}]'
+    out += [".if (searches > 0.5)", cosim.format(""), ".else", cosim.format(' "+decisions_only"'), ".endif"]
     out.append(wrap(["adl_in", "["] + ins + ["]", "["] + [f"{n}_b" for n in ins] + ["]", "dl_adc"]))
     q = [f"{n}_q" for n in outs + marks]
     out.append(wrap(["adl", "["] + [f"{n}_b" for n in ins] + ["]", "["] + q + ["]", "null", "dl_cosim"]))

@@ -21,9 +21,14 @@ def known():
     return decide_measure.measure(decide_measure.read_waves(CASES / "decide_known.txt"))
 
 
+def run_script(*args):
+    return subprocess.run([sys.executable, str(ROOT / "scripts" / "decide_measure.py"), *args],
+                          capture_output=True, text=True)
+
+
 def test_threshold_error_sign_and_size(known):
-    assert known["threshold_error_counts"] == pytest.approx(0.2, abs=0.02)
-    assert known["untrimmed_error_counts"] == pytest.approx(-0.3, abs=0.02)
+    assert known["threshold_error_counts"] == pytest.approx(-0.2, abs=0.01)
+    assert known["untrimmed_error_counts"] == pytest.approx(0.3, abs=0.01)
 
 
 def test_count_step_and_levels(known):
@@ -37,9 +42,43 @@ def test_trim_code_found(known):
 
 
 def test_decisions_energy_and_done(known):
-    assert known["correct_pct"] == pytest.approx(87.5)
+    # two wrong of eleven: one on mixed rows, the one with every row enabled
+    assert known["correct_pct"] == pytest.approx(100.0 * 9 / 11)
     assert known["energy_pj"] == pytest.approx(0.48, rel=0.02)
     assert known["done_cycles"] == 19
+
+
+def test_decisions_only():
+    figures = decide_measure.measure(decide_measure.read_waves(CASES / "decide_decisions_only.txt"),
+                                     searches=False)
+    assert figures["correct_pct"] == pytest.approx(100.0 * 9 / 11)
+    assert figures["count_step_mv"] == pytest.approx(25.0, abs=0.1)
+    assert "threshold_error_counts" not in figures
+
+
+@pytest.mark.parametrize("name, args", [
+    ("decide_known.txt", ["--decisions-only"]),
+    ("decide_decisions_only.txt", []),
+])
+def test_searches_present_or_absent_as_asked(name, args):
+    result = run_script(str(CASES / name), *args)
+    assert result.returncode != 0
+    assert "correct_pct" not in result.stdout
+
+
+def test_trimmed_trip_outside_its_search_fails():
+    result = run_script(str(CASES / "decide_trimmed_outside.txt"))
+    assert result.returncode != 0
+    assert "threshold_error_counts" not in result.stdout
+    assert "trip above them" in result.stderr
+
+
+def test_untrimmed_trip_outside_its_search_is_reported():
+    result = run_script(str(CASES / "decide_untrimmed_outside.txt"))
+    assert result.returncode == 0
+    assert "untrimmed_error_counts" not in result.stdout
+    assert "threshold_error_counts = -0.2" in result.stdout
+    assert "note: the untrimmed search never brackets" in result.stdout
 
 
 @pytest.mark.parametrize("points", [
@@ -66,8 +105,7 @@ def test_trip_bracket_needs_both_decisions():
 
 @pytest.mark.parametrize("name", ["decide_garbled.txt", "decide_no_strobe.txt", "absent.txt"])
 def test_bad_input_fails(name):
-    result = subprocess.run([sys.executable, str(ROOT / "scripts" / "decide_measure.py"),
-                             str(CASES / name)], capture_output=True, text=True)
+    result = run_script(str(CASES / name))
     assert result.returncode != 0
     assert "threshold_error_counts" not in result.stdout
 
