@@ -132,16 +132,16 @@ cstepr 0       xcore.rbl_r 20f
 + v(trim8_i) v(trim9_i) v(trim10_i)
 
 * After done, with searches: a read at count K, six trimmed search cycles,
-* eight decisions, a read at count K+1, seven untrimmed search cycles and
+* eight decisions, seven untrimmed search cycles, a read at count K+1 and
 * the decision with every row enabled. Without: the two reads, the eight
 * decisions, the writes still due (12 - K cycles below K = 12) and the last
-* decision. The run ends half a cycle after the rising edge that latches the
-* last one.
+* decision. The run ends 2 ns after the rising edge that latches the last
+* one, where decide_measure.py reads it.
 * ngspice's own Sparse 1.3 solver: KLU gained about 2 % here, and with it
 * the operating point once left every cell metastable (see the power-up
 * state above)
 .param after_done = {searches > 0.5 ? 24 : kcode < 12 ? 23 - kcode : 11}
-.tran 0.2n {(done_cycles + after_done + 2.5) * period}
+.tran 0.2n {(done_cycles + after_done + 2) * period + 2n}
 
 .control
 * d_cosim and its bridges cut trtol to 1 for the whole deck; 7 is ngspice's

@@ -143,9 +143,7 @@ module tb_decide (
   wire       mixed_done = (stage == S_DECIDE && cycle == 5'(DECISION_CYCLES - 1))
                           || stage == S_READ_K1 || stage == S_UNTRIMMED
                           || stage == S_WAIT_ZEROS;
-  wire       k1_read    = searches ? (stage == S_READ_K1 || stage == S_UNTRIMMED
-                                      || stage == S_WAIT_ZEROS)
-                                   : mixed_done;
+  wire       k1_read    = searches ? (stage == S_READ_K1 || stage == S_WAIT_ZEROS) : mixed_done;
   wire       write_now  = (stage != S_CALIBRATE || done) && written < zero_count
                           && (written < 5'd3 || (mixed_done
                               && (written != 5'(15 - k_held) || k1_read)));
@@ -154,7 +152,7 @@ module tb_decide (
   // --------------------------------------------------------------------------
   // Sequencer
   // --------------------------------------------------------------------------
-  // Searches: read K, trimmed search, decisions, read K+1, untrimmed search,
+  // Searches: read K, trimmed search, decisions, untrimmed search, read K+1,
   // all rows. Decisions only: read K, read K+1, decisions, all rows.
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -191,8 +189,7 @@ module tb_decide (
             cycle <= 5'd0;
           end
           if (stage == S_UNTRIMMED && cycle == 5'(UNTRIMMED_CYCLES - 1)) begin
-            if (written_next == zero_count) stage <= S_ZEROS;
-            else                            stage <= S_WAIT_ZEROS;
+            stage <= S_READ_K1;
             cycle <= 5'd0;
           end
         end
@@ -204,9 +201,15 @@ module tb_decide (
 
         S_DECIDE: begin
           if (cycle == 5'(DECISION_CYCLES - 1)) begin
-            if (searches)                        stage <= S_READ_K1;
-            else if (written_next == zero_count) stage <= S_ZEROS;
-            else                                 stage <= S_WAIT_ZEROS;
+            if (searches) begin
+              stage <= S_UNTRIMMED;
+              low   <= trip - UNTRIMMED_BELOW;
+              high  <= trip + UNTRIMMED_ABOVE;
+            end else if (written_next == zero_count) begin
+              stage <= S_ZEROS;
+            end else begin
+              stage <= S_WAIT_ZEROS;
+            end
             cycle <= 5'd0;
           end
         end
@@ -214,9 +217,8 @@ module tb_decide (
         S_READ_K1: begin
           cycle <= 5'd0;
           if (searches) begin
-            stage <= S_UNTRIMMED;
-            low   <= trip - UNTRIMMED_BELOW;
-            high  <= trip + UNTRIMMED_ABOVE;
+            if (written_next == zero_count) stage <= S_ZEROS;
+            else                            stage <= S_WAIT_ZEROS;
           end else begin
             if (written_next >= 5'd3) stage <= S_DECIDE;
             else                      stage <= S_WAIT_ROWS;

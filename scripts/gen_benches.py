@@ -13,7 +13,7 @@ K = 8
 PERIOD = 40.0            # ns
 EDGE = 0.5               # ns, bench source edges
 RELEASE = 50.0           # ns, reset release
-DONE_EDGE = 25           # first rising edge (t = 40 ns * n) after done at K = 8
+DONE_EDGE = 24           # first rising edge (t = 40 ns * n) after done at K = 8
 WRITES = [(0, 1), (1, 0), (2, 1), (3, 0), (4, 0), (5, 1), (6, 1), (7, 0), (3, 1)]
 # read back the eight written rows and row 8, which still holds the
 # calibration's 1
@@ -34,20 +34,37 @@ def final_weights():
 
 
 def schedule():
-    """Cycles after done: (we, waddr, wdata, x rows, expected dec or None)."""
+    """Cycles after done: (we, waddr, wdata, x rows, expected dec or None).
+    A cycle writes in its high half and reads in its low half. A written row
+    is read back on K rows that are never written, in the cycle after its
+    last write, so the reads overlap the later writes; any other row on the
+    first K weight-1 rows once every write is made."""
     weights = final_weights()
     ones = [r for r in range(16) if weights[r]]
-    plan = []
-    for row, value in WRITES:
-        plan.append((1, row, value, [], None))
+    last_write = {}
+    for n, (row, _) in enumerate(WRITES):
+        last_write[row] = n
+    unwritten = [r for r in ones if r not in last_write]
+    ready = {}
+    bases = {}
     for row in READ_BACK:
-        base = [r for r in ones if r != row][:K]
-        plan.append((0, 0, 0, sorted(base + [row]), weights[row]))
+        if row in last_write:
+            bases[row] = unwritten[:K]
+        else:
+            bases[row] = [r for r in ones if r != row][:K]
+        ready[row] = 1 + max(last_write.get(r, -1) for r in bases[row] + [row])
+    plan = [[1, row, value, [], None] for row, value in WRITES]
+    n = 0
+    for row in sorted(READ_BACK, key=lambda r: (ready[r], r)):
+        n = max(n + 1, ready[row])
+        while len(plan) <= n:
+            plan.append([0, 0, 0, [], None])
+        plan[n][3:] = [sorted(bases[row] + [row]), weights[row]]
     for i in range(DECISIONS):
         count = K + 1 - (i % 2)
         rows = [ones[(i + j) % len(ones)] for j in range(count)]
-        plan.append((0, 0, 0, sorted(rows), 1 if count > K else 0))
-    return plan
+        plan.append([0, 0, 0, sorted(rows), 1 if count > K else 0])
+    return [tuple(entry) for entry in plan]
 
 
 def power_up_state(core, supply):
@@ -85,7 +102,8 @@ class Pwl:
 
 def deck():
     plan = schedule()
-    stop = (DONE_EDGE + len(plan) + 1) * PERIOD
+    # the last check is 35 ns after the last cycle's rising edge
+    stop = (DONE_EDGE + len(plan) - 1) * PERIOD + 37.5
     sources = {name: Pwl() for name in ["we", "wdata"] + [f"waddr{b}" for b in range(4)]
                + [f"x{r}" for r in range(16)]}
     checks = []
