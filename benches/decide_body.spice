@@ -36,9 +36,10 @@ rfb     vfbsrc vfb 10k
 
 * The clock starts high, so the operating point is found with the bitlines in
 * precharge. Started low, the floating lines found no operating point at
-* fs_cold. The first rising edge is still at one period.
+* fs_cold. The first rising edge is still at one period, and reset is
+* released 10 ns before it, so calibration starts there.
 vclk  clk_s   0 pulse({vdd} 0 {period/2} 0.5n 0.5n {period/2-0.5n} {period})
-vrst  rst_s   0 pwl(0 0 50n 0 50.5n {vdd})
+vrst  rst_s   0 pwl(0 0 {period - 10n} 0 {period - 9.5n} {vdd})
 vk0   k0_s    0 {vdd*kb0}
 vk1   k1_s    0 {vdd*kb1}
 vk2   k2_s    0 {vdd*kb2}
@@ -141,7 +142,7 @@ cstepr 0       xcore.rbl_r 20f
 * the operating point once left every cell metastable (see the power-up
 * state above)
 .param after_done = {searches > 0.5 ? 24 : kcode < 12 ? 23 - kcode : 11}
-.tran 0.2n {(done_cycles + after_done + 2) * period + 2n}
+.tran 0.2n {(done_cycles + after_done + 1) * period + 2n}
 
 .control
 * d_cosim and its bridges cut trtol to 1 for the whole deck; 7 is ngspice's

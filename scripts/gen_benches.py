@@ -12,8 +12,8 @@ from pathlib import Path
 K = 8
 PERIOD = 40.0            # ns
 EDGE = 0.5               # ns, bench source edges
-RELEASE = 50.0           # ns, reset release
-DONE_EDGE = 24           # first rising edge (t = 40 ns * n) after done at K = 8
+RELEASE = 30.0           # ns, reset release, 10 ns before the first rising edge
+DONE_EDGE = 23           # first rising edge (t = 40 ns * n) after done at K = 8
 WRITES = [(0, 1), (1, 0), (2, 1), (3, 0), (4, 0), (5, 1), (6, 1), (7, 0), (3, 1)]
 # read back the eight written rows and row 8, which still holds the
 # calibration's 1
