@@ -133,15 +133,15 @@ cstepr 0       xcore.rbl_r 20f
 + v(trim8_i) v(trim9_i) v(trim10_i)
 
 * After done, with searches: a read at count K, six trimmed search cycles,
-* eight decisions, seven untrimmed search cycles, a read at count K+1 and
-* the decision with every row enabled. Without: the two reads, the eight
-* decisions, the writes still due (12 - K cycles below K = 12) and the last
-* decision. The run ends 2 ns after the rising edge that latches the last
+* eight decisions, seven untrimmed search cycles, a read at count K+1, one
+* cycle for the writes still due at K = 4 and the decision with every row
+* enabled. Without: the two reads, the eight decisions, the writes still due
+* (12 - K cycles below K = 12) and the last decision. The run ends 2 ns after the rising edge that latches the last
 * one, where decide_measure.py reads it.
 * ngspice's own Sparse 1.3 solver: KLU gained about 2 % here, and with it
 * the operating point once left every cell metastable (see the power-up
 * state above)
-.param after_done = {searches > 0.5 ? 24 : kcode < 12 ? 23 - kcode : 11}
+.param after_done = {searches > 0.5 ? (kcode < 4.5 ? 25 : 24) : kcode < 12 ? 23 - kcode : 11}
 .tran 0.2n {(done_cycles + after_done + 1) * period + 2n}
 
 .control

@@ -134,17 +134,22 @@ module tb_decide (
   // Writes
   // --------------------------------------------------------------------------
   // One write a cycle, requested here and made by the logic in the next
-  // cycle's high half, ahead of that cycle's read. The first goes out in the
-  // cycle that done rises, which the logic already accepts. The first three
-  // are due before the decisions on mixed rows; the others wait for the last
-  // of those, and row 2K for the read at count K+1 as well.
+  // cycle's high half, ahead of that cycle's read. The first three are due
+  // before the decisions on mixed rows; the others wait for the last of
+  // those, and row 2K for the read at count K+1 as well. With the searches
+  // no write shares a cycle with the reads at K and K+1, because a write in
+  // the same cycle moved the bitline at count K by 0.1 to 0.3 mV (tt). Without
+  // them the first write goes out in the cycle that done rises, which the
+  // logic already accepts.
 
   wire [4:0] zero_count = 5'(16 - k_held);
   wire       mixed_done = (stage == S_DECIDE && cycle == 5'(DECISION_CYCLES - 1))
                           || stage == S_READ_K1 || stage == S_UNTRIMMED
                           || stage == S_WAIT_ZEROS;
   wire       k1_read    = searches ? (stage == S_READ_K1 || stage == S_WAIT_ZEROS) : mixed_done;
-  wire       write_now  = (stage != S_CALIBRATE || done) && written < zero_count
+  wire       quiet_next = searches && (stage == S_CALIBRATE
+                          || (stage == S_UNTRIMMED && cycle == 5'(UNTRIMMED_CYCLES - 1)));
+  wire       write_now  = (stage != S_CALIBRATE || done) && !quiet_next && written < zero_count
                           && (written < 5'd3 || (mixed_done
                               && (written != 5'(15 - k_held) || k1_read)));
   wire [4:0] written_next = written + {4'd0, write_now};

@@ -36,7 +36,8 @@ def test_searches_and_decisions(bench, k):
     assert found["failures"] == 0
     assert (found["trimmed"], found["untrimmed"], found["decide"]) == (6, 7, 8)
     assert (found["read_k"], found["read_k1"], found["zeros"]) == (1, 1, 1)
-    assert found["cycles"] == 24
+    # one cycle more at K = 4 for the writes, which keep off the read at K+1
+    assert found["cycles"] == 24 + (k == 4)
     assert (found["trimmed_low"], found["trimmed_high"]) == (-43, -42)
     assert (found["untrimmed_low"], found["untrimmed_high"]) == (-69, -68)
 

@@ -23,6 +23,7 @@ module decide_sequence_tb;
   tb_decide bench (.in_bits({clk, rst_n, k, dec}), .out_row, .out_cal, .out_ctl, .out_x, .out_mark);
 
   logic [15:0] weights = 16'hffff;
+  logic        wrote;
   int   k_value, codes, failures, edges, first, last, ones, zeros_on;
   int   phase, step, strobes [8];
   int   low [8], high [8];
@@ -59,7 +60,8 @@ module decide_sequence_tb;
   always @(posedge clk) begin
     edges++;
     #1;
-    if (bench.done && wsel != 16'd0)
+    wrote = bench.done && wsel != 16'd0;
+    if (wrote)
       for (int r = 0; r < 16; r++) if (wsel[r]) weights[r] = out_row[0];
   end
 
@@ -98,6 +100,7 @@ module decide_sequence_tb;
         7: if (ones != k_value || zeros_on != 16 - k_value || out_x != 16'hffff) fail("all rows");
         default: ;
       endcase
+      if ((phase == 5 || phase == 6) && bench.searches && wrote) fail("write beside a read at K or K+1");
       if (phase == 2 && out_ctl[10:0] != 11'd1024) fail("untrimmed search off mid-scale");
       if (phase != 2 && out_ctl[10:0] != bench.trim) fail("trim not the calibrated one");
       if ((phase == 3 || phase >= 5) && dec != out_mark[12]) fail("wrong decision");
