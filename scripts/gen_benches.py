@@ -7,6 +7,7 @@ written and read back row by row through the decision, then decisions at
 counts K+1 and K on overlapping rows) and benches/step.sp (the main bitline
 at the strobe for counts 3 to 13). Run from the project root."""
 
+import math
 from pathlib import Path
 
 K = 8
@@ -104,6 +105,8 @@ def deck():
     plan = schedule()
     # the last check is 35 ns after the last cycle's rising edge
     stop = (DONE_EDGE + len(plan) - 1) * PERIOD + 37.5
+    # the first calibration decision is read two edges after reset's release
+    first_read = (math.ceil(RELEASE / PERIOD) + 1) * PERIOD + PERIOD / 2
     sources = {name: Pwl() for name in ["we", "wdata"] + [f"waddr{b}" for b in range(4)]
                + [f"x{r}" for r in range(16)]}
     checks = []
@@ -176,8 +179,8 @@ def deck():
             "option rshunt=1e12",
             f"tran 0.2n {stop:g}n",
             "* bitlines at the first calibration strobe",
-            f"meas tran bl_main_v find v(xdut.xcore.rbl_m) when v(xdut.xcore.strobe)=$&vread rise=1 td={3 * PERIOD + PERIOD / 2:g}n",
-            f"meas tran bl_replica_v find v(xdut.xcore.rbl_r) when v(xdut.xcore.strobe)=$&vread rise=1 td={3 * PERIOD + PERIOD / 2:g}n",
+            f"meas tran bl_main_v find v(xdut.xcore.rbl_m) when v(xdut.xcore.strobe)=$&vread rise=1 td={first_read:g}n",
+            f"meas tran bl_replica_v find v(xdut.xcore.rbl_r) when v(xdut.xcore.strobe)=$&vread rise=1 td={first_read:g}n",
             f"meas tran done_v find v(done) at={DONE_EDGE * PERIOD - 5:g}n",
             "let right = (done_v gt 0.5*v(vdd)[0])"]
     for i, (t, expect) in enumerate(checks):
