@@ -925,3 +925,141 @@ readout_noise went from 0.988 to 0.995 mV at tt and from 1.272 to
 1.258 mV at ff_hot (noise bench on commit c111553, schematic). The input pair's term barely
 moves, because its integration time follows the device's current while its
 gm over current stays (17.2 ps in place of 12.6 ps at tt).
+
+45. Run cost of the whole-circuit benches
+=========================================
+
+Seen: CI's run of commit b685b41 took 75.4 minutes on 8 cores and 572
+CPU-minutes, most of it in the 30 decide runs (11.6 CPU-minutes each), the
+five function runs (13.4) and the five decide50 runs. In the decide bench
+at tt, K = 8, every 40 ns cycle holds about 420 time points, calibration or
+not: about 200 from the 0.2 ns largest step and the rest at the rising
+edge, the evaluation and the strobe. The CPU time therefore follows the
+cycle count. After done the bench spent 26 cycles: two searches of eight
+bisections over -256 to +256 step codes (about 3 counts either way) where
+the calibrated trip lies within about 0.1 count of half a count below K,
+three writes in their own search cycles, and eight decisions. decide50 ran
+the same sequence at 50 MHz, where the coupling step cannot land inside
+the evaluation, and gave no figure (at tt its run ended with seven of the
+eight decisions). Reset was released 10 ns after the first rising edge, so
+calibration started one cycle late, and the function bench wrote its nine
+rows and read them back in separate cycles.
+
+Cause: search windows far wider than the trip's range, and cycles that
+carried a write or a read alone.
+
+Fix: the sequence after done below, with the reset released 10 ns before
+the first rising edge in the decide decks and the function bench. Each
+search ends with a bracket of one step code (about 0.27 mV, 0.012 count at
+tt), where the old searches ended with two.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Phase
+     - Cycles after done (decide, K = 4 to 12)
+   * - Read at count K
+     - 1, rows K to 2K-1, no step; also a decision
+   * - Trimmed search
+     - 6, codes -80 to -16 (a trip outside is beyond 0.2 count for any count
+       step from 19 to 29 mV, and the run fails)
+   * - Decisions on mixed rows
+     - 8, as before (rows 2K+1 to 2K+3 hold 0); energy is taken here
+   * - Untrimmed search
+     - 7, from 96 codes below to 32 above the trimmed trip; outside it
+       the figure is not printed and the log says which side
+   * - Read at count K+1
+     - 1, rows K to 2K, no step; also a decision
+   * - Decision with every row enabled
+     - 1, count K with the 16 - K other rows written to 0, at K = 4 one
+       cycle later
+
+The rows written to 0 for the last decision go one a cycle alongside the
+untrimmed search and never beside the reads at K and K+1. With a write in
+the same cycle, the bitline at count K read 0.26 to 0.34 mV lower (tt,
+K = 12), which moved the error by about 0.01 count. decide50 runs the two
+reads, the eight decisions and the decision with every row enabled, with
+no search (11 cycles at K = 12). The function bench reads back each
+written row on rows 8 to 15, in the cycle after its write.
+
+The runs below were made at tt on the circuit of commit 76eaf76, one thread
+each, two at a time, with other work on the machine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 26
+
+   * - Run
+     - Cycles before
+     - Cycles after
+     - CPU-min before
+     - CPU-min after
+     - Figures before / after
+   * - decide, K = 8
+     - 50.5
+     - 47.05
+     - 11.5, 11.5
+     - 9.7
+     - see the table below
+   * - decide, K = 12
+     - 56.5
+     - 53.05
+     - 11.7, 11.6
+     - 11.4, 10.5
+     - see the table below
+   * - decide50, K = 12
+     - 56.5
+     - 40.1
+     - 10.0
+     - 7.0
+     - no figure / 100 % (11 decisions)
+   * - function
+     - 52
+     - 41.9
+     - 12.2
+     - 10.4
+     - 100 % / 100 %
+
+The CPU time per cycle moved by up to 10 % between runs with the load on
+the machine, so the cycle counts give the saving more surely than the
+minutes. The decide figures at tt, draw 1 / draw 2, before and after, are
+given below. Calibration is unchanged: the trim codes and the bitline at
+count K agree to 2 uV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 36 36
+
+   * - Figure
+     - K = 8, before / after
+     - K = 12, before / after
+   * - threshold_error_counts
+     - +0.015, +0.041 / +0.009, not run
+     - +0.050, -0.018 / +0.054, -0.018
+   * - untrimmed_error_counts
+     - +0.230, +0.239 / +0.256, not run
+     - +0.157, +0.120 / +0.171, +0.125
+   * - count_step_mv
+     - 21.52, 21.37 / 21.71, not run
+     - 21.68, 21.01 / 21.59, 20.84
+   * - done_cycles
+     - 22, 22 / 22
+     - 28, 28 / 28, 28
+   * - correct_pct
+     - 100 (8), 100 (8) / 100 (11)
+     - 100 (8), 100 (8) / 100 (11), 100 (11)
+   * - energy_pj
+     - 0.805, 0.806 / 0.803
+     - 0.961, 0.962 / 0.958, 0.958
+
+The calibrated error moved by 0.006 count at most, within the old
+search's half bracket of about 0.012 count. The bitline at count K+1, read
+after the untrimmed search instead of before it, moved by 0.1 to 0.2 mV,
+which changes the count step by up to 0.9 %. The mid-scale error rose by
+0.005 to 0.027 count: that search now follows the eight decisions instead
+of the trimmed search, and shares its cycles with writes (the trim's memory
+of past decisions is listed in signoff/pending). The energy lost the trim's
+switch from mid-scale back to the calibrated code, which fell inside the
+old window.
+
