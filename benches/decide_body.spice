@@ -132,7 +132,7 @@ cstepr 0       xcore.rbl_r 20f
 + v(trim0_i) v(trim1_i) v(trim2_i) v(trim3_i) v(trim4_i) v(trim5_i) v(trim6_i) v(trim7_i)
 + v(trim8_i) v(trim9_i) v(trim10_i)
 
-* After done, with searches: a read at count K, six trimmed search cycles,
+* After done, with searches: a read at count K, seven trimmed search cycles,
 * eight decisions, seven untrimmed search cycles, a read at count K+1, one
 * cycle for the writes still due at K = 4 and the decision with every row
 * enabled. Without: the two reads, the eight decisions, the writes still due
@@ -141,7 +141,7 @@ cstepr 0       xcore.rbl_r 20f
 * ngspice's own Sparse 1.3 solver: KLU gained about 2 % here, and with it
 * the operating point once left every cell metastable (see the power-up
 * state above)
-.param after_done = {searches > 0.5 ? (kcode < 4.5 ? 25 : 24) : kcode < 12 ? 23 - kcode : 11}
+.param after_done = {searches > 0.5 ? (kcode < 4.5 ? 26 : 25) : kcode < 12 ? 23 - kcode : 11}
 .tran 0.2n {(done_cycles + after_done + 1) * period + 2n}
 
 .control

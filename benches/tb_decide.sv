@@ -30,18 +30,19 @@ module tb_decide (
   // step cannot land inside the evaluation, and decide50 judges decisions
   // alone.
 
-  localparam int TRIMMED_CYCLES   = 6;
+  localparam int TRIMMED_CYCLES   = 7;
   localparam int UNTRIMMED_CYCLES = 7;
   localparam int DECISION_CYCLES  = 8;
 
-  // Search windows in step codes (about 0.27 mV a code). The trimmed trip
-  // sits half a count (35 to 55 codes for a 19 to 29 mV count) below the
-  // bitline at count K. Outside -80 to -16 the error is beyond 0.2 count for
-  // any such count, and the trip is never bracketed, so the figure fails. The
-  // untrimmed window follows the trimmed trip, offset by the mid-scale error
-  // seen so far (0 to 0.5 count, always above the calibrated one).
-  localparam logic signed [9:0] TRIMMED_LOW     = -10'sd80;
-  localparam logic signed [9:0] TRIMMED_HIGH    = -10'sd16;
+  // Search windows in step codes, one code about 0.2 mV on the bitline (tt),
+  // 83 to 160 codes a count for a 19 to 29 mV count at 0.18 to 0.23 mV a
+  // code. The trimmed trip sits half a count below the bitline at count K.
+  // Outside -136 to -8 the error is beyond 0.2 count for any such count, and
+  // the trip is never bracketed, so the figure fails. The untrimmed window
+  // follows the trimmed trip, offset by the mid-scale error seen so far (0 to
+  // 0.5 count, always above the calibrated one).
+  localparam logic signed [9:0] TRIMMED_LOW     = -10'sd136;
+  localparam logic signed [9:0] TRIMMED_HIGH    = -10'sd8;
   localparam logic signed [9:0] UNTRIMMED_BELOW = 10'sd96;
   localparam logic signed [9:0] UNTRIMMED_ABOVE = 10'sd32;
 

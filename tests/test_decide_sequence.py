@@ -34,10 +34,10 @@ def test_searches_and_decisions(bench, k):
     # trip 0.5 count below K with the calibrated trim, 0.8 at mid-scale
     found = run(bench, f"+k={k}", "+codes=85", "+error=0", "+untrimmed=0.3")
     assert found["failures"] == 0
-    assert (found["trimmed"], found["untrimmed"], found["decide"]) == (6, 7, 8)
+    assert (found["trimmed"], found["untrimmed"], found["decide"]) == (7, 7, 8)
     assert (found["read_k"], found["read_k1"], found["zeros"]) == (1, 1, 1)
     # one cycle more at K = 4 for the writes, which keep off the read at K+1
-    assert found["cycles"] == 24 + (k == 4)
+    assert found["cycles"] == 25 + (k == 4)
     assert (found["trimmed_low"], found["trimmed_high"]) == (-43, -42)
     assert (found["untrimmed_low"], found["untrimmed_high"]) == (-69, -68)
 
@@ -51,15 +51,16 @@ def test_decisions_only(bench, k):
     assert found["cycles"] == 11 + max(0, 12 - k)
 
 
-@pytest.mark.parametrize("error, below", [(-0.35, True), (0.45, False)])
-def test_trip_outside_the_trimmed_window_is_never_bracketed(bench, error, below):
-    # 0.15 count (13 codes) and 0.95 count (81 codes) below K lie outside -80 to -16
-    found = run(bench, "+k=8", "+codes=85", f"+error={error}")
+@pytest.mark.parametrize("codes, error, below", [(85, -0.45, True), (160, 0.4, False)])
+def test_trip_outside_the_trimmed_window_is_never_bracketed(bench, codes, error, below):
+    # 0.05 count of 85 codes (4 codes) and 0.9 count of 160 (144) below K lie
+    # outside -136 to -8
+    found = run(bench, "+k=8", f"+codes={codes}", f"+error={error}")
     assert found["failures"] == 0
     if below:
-        assert found["trimmed_high"] == 1000 and found["trimmed_low"] == -17
+        assert found["trimmed_high"] == 1000 and found["trimmed_low"] == -9
     else:
-        assert found["trimmed_low"] == -1000 and found["trimmed_high"] == -79
+        assert found["trimmed_low"] == -1000 and found["trimmed_high"] == -135
 
 
 def test_untrimmed_window_follows_the_trimmed_trip(bench):

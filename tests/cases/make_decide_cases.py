@@ -11,7 +11,7 @@ cycle, trim code 1100 found, held at 1024 in the untrimmed search.
 decide_decisions_only.txt: the same run without the searches, as decide50
 makes it. decide_untrimmed_outside.txt: the untrimmed trip 1.5 counts below
 count K, outside its search. decide_trimmed_outside.txt: the trimmed trip
-0.1 count below count K, outside its search. decide_garbled.txt and
+0.05 count below count K, outside its search. decide_garbled.txt and
 decide_no_strobe.txt: broken copies of the known case."""
 
 from pathlib import Path
@@ -20,7 +20,7 @@ VDD = 1.2
 PERIOD = 40e-9
 V_K, V_K1 = 0.900, 0.875
 STEP = V_K - V_K1
-CODE_V = 0.27e-3
+CODE_V = 0.205e-3
 NAMES = ["time", "v(clk)", "v(rst_n)", "v(done)", "v(dec)", "v(xcore.strobe)", "v(xcore.rbl_m)",
          "v(xcore.rbl_r)", "v(expect_a)", "v(phase2_a)", "v(phase1_a)", "v(phase0_a)", "v(vdd)",
          "v(vfbsrc)", "i(vdd_a)", "i(vfb_s)"] + [f"v(trim{b}_i)" for b in range(11)]
@@ -50,7 +50,7 @@ def cycles(searches=True, trimmed=-0.2, untrimmed=0.3):
     out = [{"phase": CALIBRATE, "main": 1.0, "dec": 0, "expect": 0} for _ in range(20)]
     out.append({"phase": READ_K, "main": V_K, "dec": 0, "expect": 0})
     if searches:
-        found, trip_code = search(TRIMMED, V_K - (0.5 + trimmed) * STEP, -80, -16, 6)
+        found, trip_code = search(TRIMMED, V_K - (0.5 + trimmed) * STEP, -136, -8, 7)
         out += found
     else:
         out.append({"phase": READ_K1, "main": V_K1, "dec": 1, "expect": 1})
@@ -116,4 +116,4 @@ if __name__ == "__main__":
     write(here / "decide_no_strobe.txt", rows(strobe=False))
     write(here / "decide_decisions_only.txt", rows(searches=False))
     write(here / "decide_untrimmed_outside.txt", rows(untrimmed=1.0))
-    write(here / "decide_trimmed_outside.txt", rows(trimmed=-0.4))
+    write(here / "decide_trimmed_outside.txt", rows(trimmed=-0.45))
