@@ -950,7 +950,7 @@ carried a write or a read alone.
 
 Fix: the sequence after done below, with the reset released 10 ns before
 the first rising edge in the decide decks and the function bench. Each
-search ends with a bracket of one step code (about 0.27 mV, 0.012 count at
+search ends with a bracket of one step code (about 0.2 mV, 0.01 count at
 tt), where the old searches ended with two.
 
 .. list-table::
@@ -962,8 +962,8 @@ tt), where the old searches ended with two.
    * - Read at count K
      - 1, rows K to 2K-1, no step; also a decision
    * - Trimmed search
-     - 6, codes -80 to -16 (a trip outside is beyond 0.2 count for any count
-       step from 19 to 29 mV, and the run fails)
+     - 7, codes -136 to -8 (a trip outside is beyond 0.2 count for any count
+       step from 19 to 29 mV at 0.18 to 0.23 mV a code, and the run fails)
    * - Decisions on mixed rows
      - 8, as before (rows 2K+1 to 2K+3 hold 0); energy is taken here
    * - Untrimmed search
@@ -973,7 +973,7 @@ tt), where the old searches ended with two.
      - 1, rows K to 2K, no step; also a decision
    * - Decision with every row enabled
      - 1, count K with the 16 - K other rows written to 0, at K = 4 one
-       cycle later
+       cycle later (25 cycles in all, 26 at K = 4, against 26)
 
 The rows written to 0 for the last decision go one a cycle alongside the
 untrimmed search and never beside the reads at K and K+1. With a write in
@@ -984,7 +984,10 @@ no search (11 cycles at K = 12). The function bench reads back each
 written row on rows 8 to 15, in the cycle after its write.
 
 The runs below were made at tt on the circuit of commit 76eaf76, one thread
-each, two at a time, with other work on the machine.
+each, two at a time, with other work on the machine. They had a six-cycle
+trimmed search over -80 to -16, widened afterwards because the runs showed
+0.205 mV a code where 0.27 mV had been assumed; the seventh cycle is in the
+cycle counts and adds about 2 % to the minutes shown.
 
 .. list-table::
    :header-rows: 1
@@ -998,13 +1001,13 @@ each, two at a time, with other work on the machine.
      - Figures before / after
    * - decide, K = 8
      - 50.5
-     - 47.05
+     - 48.05
      - 11.5, 11.5
      - 9.7
      - see the table below
    * - decide, K = 12
      - 56.5
-     - 53.05
+     - 54.05
      - 11.7, 11.6
      - 11.4, 10.5
      - see the table below
