@@ -39,12 +39,12 @@ module tb_decide (
   // code. The trimmed trip sits half a count below the bitline at count K.
   // Outside -136 to -8 the error is beyond 0.2 count for any such count, and
   // the trip is never bracketed, so the figure fails. The untrimmed window
-  // follows the trimmed trip, offset by the mid-scale error seen so far (0 to
-  // 0.5 count, always above the calibrated one).
+  // spans 128 codes either side of the trimmed trip (0.8 count or more), in
+  // 2-code steps as before, because mid-scale errors of either sign have
+  // been seen (+0.5 and -0.44 count at tt).
   localparam logic signed [9:0] TRIMMED_LOW     = -10'sd136;
   localparam logic signed [9:0] TRIMMED_HIGH    = -10'sd8;
-  localparam logic signed [9:0] UNTRIMMED_BELOW = 10'sd96;
-  localparam logic signed [9:0] UNTRIMMED_ABOVE = 10'sd32;
+  localparam logic signed [9:0] UNTRIMMED_SPAN  = 10'sd128;
 
   // phase codes read by scripts/decide_measure.py
   typedef enum logic [2:0] {
@@ -209,8 +209,8 @@ module tb_decide (
           if (cycle == 5'(DECISION_CYCLES - 1)) begin
             if (searches) begin
               stage <= S_UNTRIMMED;
-              low   <= trip - UNTRIMMED_BELOW;
-              high  <= trip + UNTRIMMED_ABOVE;
+              low   <= (trip < UNTRIMMED_SPAN - 10'sd256) ? -10'sd256 : trip - UNTRIMMED_SPAN;
+              high  <= trip + UNTRIMMED_SPAN;
             end else if (written_next == zero_count) begin
               stage <= S_ZEROS;
             end else begin

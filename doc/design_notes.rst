@@ -949,9 +949,10 @@ Cause: search windows far wider than the trip's range, and cycles that
 carried a write or a read alone.
 
 Fix: the sequence after done below, with the reset released 10 ns before
-the first rising edge in the decide decks and the function bench. Each
-search ends with a bracket of one step code (about 0.2 mV, 0.01 count at
-tt), where the old searches ended with two.
+the first rising edge in the decide decks and the function bench. The
+trimmed search ends with a bracket of one step code (about 0.2 mV, 0.01
+count at tt), where the old searches ended with two; the untrimmed search
+keeps two.
 
 .. list-table::
    :header-rows: 1
@@ -967,8 +968,8 @@ tt), where the old searches ended with two.
    * - Decisions on mixed rows
      - 8, as before (rows 2K+1 to 2K+3 hold 0); energy is taken here
    * - Untrimmed search
-     - 7, from 96 codes below to 32 above the trimmed trip; outside it
-       the figure is not printed and the log says which side
+     - 7, 128 codes either side of the trimmed trip in 2-code steps;
+       outside it the figure is not printed and the log says which side
    * - Read at count K+1
      - 1, rows K to 2K, no step; also a decision
    * - Decision with every row enabled
@@ -985,9 +986,12 @@ written row on rows 8 to 15, in the cycle after its write.
 
 The runs below were made at tt on the circuit of commit 76eaf76, one thread
 each, two at a time, with other work on the machine. They had a six-cycle
-trimmed search over -80 to -16, widened afterwards because the runs showed
-0.205 mV a code where 0.27 mV had been assumed; the seventh cycle is in the
-cycle counts and adds about 2 % to the minutes shown.
+trimmed search over -80 to -16 and an untrimmed one from 96 codes below to
+32 above the trimmed trip, in 1-code steps. Both windows were widened
+afterwards, because the runs showed 0.205 mV a code where 0.27 mV had been
+assumed, and because a run on the circuit with the turn-off dummies of note
+42 gave -0.44 count at mid-scale (tt, K = 12, draw 1). The seventh trimmed
+cycle is in the cycle counts and adds about 2 % to the minutes shown.
 
 .. list-table::
    :header-rows: 1

@@ -39,7 +39,8 @@ def test_searches_and_decisions(bench, k):
     # one cycle more at K = 4 for the writes, which keep off the read at K+1
     assert found["cycles"] == 25 + (k == 4)
     assert (found["trimmed_low"], found["trimmed_high"]) == (-43, -42)
-    assert (found["untrimmed_low"], found["untrimmed_high"]) == (-69, -68)
+    # the untrimmed search ends with two codes, as the old searches did
+    assert (found["untrimmed_low"], found["untrimmed_high"]) == (-69, -67)
 
 
 @pytest.mark.parametrize("k", KS)
@@ -63,8 +64,15 @@ def test_trip_outside_the_trimmed_window_is_never_bracketed(bench, codes, error,
         assert found["trimmed_low"] == -1000 and found["trimmed_high"] == -135
 
 
-def test_untrimmed_window_follows_the_trimmed_trip(bench):
-    # count of 106 codes (29 mV): trimmed trip at -53, mid-scale 0.7 count lower
-    found = run(bench, "+k=8", "+codes=106", "+error=0", "+untrimmed=0.7")
-    assert (found["trimmed_low"], found["trimmed_high"]) == (-54, -53)
-    assert (found["untrimmed_low"], found["untrimmed_high"]) == (-128, -127)
+@pytest.mark.parametrize("codes, error, untrimmed, trimmed_bracket, untrimmed_bracket", [
+    (106, 0.0, 0.7, (-54, -53), (-128, -126)),
+    (160, -0.3, -0.45, (-33, -32), (-9, -7)),
+    (160, 0.3, 0.45, (-129, -128), (-153, -151)),
+])
+def test_untrimmed_window_follows_the_trimmed_trip(bench, codes, error, untrimmed,
+                                                   trimmed_bracket, untrimmed_bracket):
+    # mid-scale errors of either sign; the last window is cut at code -256
+    found = run(bench, "+k=8", f"+codes={codes}", f"+error={error}", f"+untrimmed={untrimmed}")
+    assert found["failures"] == 0
+    assert (found["trimmed_low"], found["trimmed_high"]) == trimmed_bracket
+    assert (found["untrimmed_low"], found["untrimmed_high"]) == untrimmed_bracket

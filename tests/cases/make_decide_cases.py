@@ -60,8 +60,8 @@ def cycles(searches=True, trimmed=-0.2, untrimmed=0.3):
         out.append({"phase": DECIDE, "main": V_K - STEP * expect, "dec": dec, "expect": expect})
     if searches:
         out.append({"phase": READ_K1, "main": V_K1, "dec": 1, "expect": 1})
-        found, _ = search(UNTRIMMED, V_K - (0.5 + untrimmed) * STEP, trip_code - 96,
-                          trip_code + 32, 7)
+        found, _ = search(UNTRIMMED, V_K - (0.5 + untrimmed) * STEP, max(trip_code - 128, -256),
+                          trip_code + 128, 7)
         out += found
     out.append({"phase": ZEROS, "main": V_K - 0.6 * STEP, "dec": 1, "expect": 0})
     out.append({"phase": IDLE, "main": 1.0, "dec": 0, "expect": 0})
