@@ -41,7 +41,7 @@ module tb_decide (
   // the trip is never bracketed, so the figure fails. The untrimmed window
   // spans 128 codes either side of the trimmed trip (0.8 count or more), in
   // 2-code steps as before, because mid-scale errors of either sign have
-  // been seen (+0.5 and -0.44 count at tt).
+  // been seen (+0.48 count, and -0.44 with the turn-off dummies).
   localparam logic signed [9:0] TRIMMED_LOW     = -10'sd136;
   localparam logic signed [9:0] TRIMMED_HIGH    = -10'sd8;
   localparam logic signed [9:0] UNTRIMMED_SPAN  = 10'sd128;
