@@ -1007,7 +1007,7 @@ cycle is in the cycle counts and adds about 2 % to the minutes shown.
      - 50.5
      - 48.05
      - 11.5, 11.5
-     - 9.7
+     - 9.7, 9.7
      - see the table below
    * - decide, K = 12
      - 56.5
@@ -1042,28 +1042,28 @@ count K agree to 2 uV.
      - K = 8, before / after
      - K = 12, before / after
    * - threshold_error_counts
-     - +0.015, +0.041 / +0.009, not run
+     - +0.015, +0.041 / +0.009, +0.043
      - +0.050, -0.018 / +0.054, -0.018
    * - untrimmed_error_counts
-     - +0.230, +0.239 / +0.256, not run
+     - +0.230, +0.239 / +0.256, +0.244
      - +0.157, +0.120 / +0.171, +0.125
    * - count_step_mv
-     - 21.52, 21.37 / 21.71, not run
+     - 21.52, 21.37 / 21.71, 21.66
      - 21.68, 21.01 / 21.59, 20.84
    * - done_cycles
-     - 22, 22 / 22
+     - 22, 22 / 22, 22
      - 28, 28 / 28, 28
    * - correct_pct
-     - 100 (8), 100 (8) / 100 (11)
+     - 100 (8), 100 (8) / 100 (11), 100 (11)
      - 100 (8), 100 (8) / 100 (11), 100 (11)
    * - energy_pj
-     - 0.805, 0.806 / 0.803
+     - 0.805, 0.806 / 0.803, 0.803
      - 0.961, 0.962 / 0.958, 0.958
 
 The calibrated error moved by 0.006 count at most, within the old
 search's half bracket of about 0.012 count. The bitline at count K+1, read
-after the untrimmed search instead of before it, moved by 0.1 to 0.2 mV,
-which changes the count step by up to 0.9 %. The mid-scale error rose by
+after the untrimmed search instead of before it, moved by 0.1 to 0.3 mV,
+which changes the count step by up to 1.3 %. The mid-scale error rose by
 0.005 to 0.027 count: that search now follows the eight decisions instead
 of the trimmed search, and shares its cycles with writes (the trim's memory
 of past decisions is listed in signoff/pending). The energy lost the trim's
