@@ -1070,3 +1070,10 @@ of past decisions is listed in signoff/pending). The energy lost the trim's
 switch from mid-scale back to the calibrated code, which fell inside the
 old window.
 
+On the circuit with the turn-off dummies of note 42 (commit 447db78 with
+this sequence and the six-cycle trimmed search), tt, K = 4, draw 1 gave
++0.018 count after calibration, 100 % of eleven decisions (the one with
+twelve weight-0 rows enabled among them), done at 28 cycles and 0.631 pJ in
+12.1 CPU-minutes. Its mid-scale trip lay above the old untrimmed window
+(error below -0.26 count), which the wider window now covers.
+
