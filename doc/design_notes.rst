@@ -1077,3 +1077,12 @@ twelve weight-0 rows enabled among them), done at 28 cycles and 0.631 pJ in
 12.1 CPU-minutes. Its mid-scale trip lay above the old untrimmed window
 (error below -0.26 count), which the wider window now covers.
 
+The sequence as committed (seven-cycle trimmed search, wider untrimmed
+window) was run on the circuit of commit 0a88786 at tt, K = 12: draw 1
++0.053 count after calibration and -0.445 at mid-scale, draw 2 -0.005 and
+-0.598, both 100 % of eleven decisions, done at 28 cycles, 0.923 pJ, a
+count step of 19.87 and 19.82 mV, in 12.0 and 11.6 CPU-minutes. On commit
+8be1375 with the old sequence the same draw 2 had stopped on 'timestep too
+small' at 1282 ns (node vfb), in the cycle where the third row was
+written to 0.
+
