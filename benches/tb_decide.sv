@@ -170,8 +170,33 @@ module tb_decide (
     end
   end
 
+  // --------------------------------------------------------------------------
+  // Comparator noise during calibration
+  // --------------------------------------------------------------------------
+  // A fixed-seed 32-bit LFSR gives each calibration decision its own step
+  // code, the sum of two differences of 3-bit fields: zero mean, 4.58 codes
+  // rms, about 1.2 mV on the main bitline. It advances 16 bits a cycle, so no
+  // code repeats a shifted one. The transient has no noise of its own, and
+  // without this the fine search held the latch at its balance point.
+
+  function automatic logic [31:0] lfsr_advance(input logic [31:0] state);
+    for (int i = 0; i < 16; i++)
+      state = {state[30:0], 1'b0} ^ (state[31] ? 32'h0040_0007 : 32'd0);
+    return state;
+  endfunction
+
+  logic [31:0] noise_state;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) noise_state <= 32'h5EED_1D0C;
+    else        noise_state <= lfsr_advance(noise_state);
+
+  wire signed [9:0] noise = 10'(noise_state[2:0]) - 10'(noise_state[5:3])
+                          + 10'(noise_state[8:6]) - 10'(noise_state[11:9]);
+
   wire [10:0] trim_out = (phase == UNTRIMMED) ? 11'd1024 : trim;
-  wire [8:0]  step     = searching ? 9'(middle + 10'sd256) : 9'd256;
+  wire [8:0]  step     = searching ? 9'(middle + 10'sd256)
+                       : (phase == CALIBRATE) ? 9'(noise + 10'sd256) : 9'd256;
 
   assign out_row  = {wsel, wbit};
   assign out_cal  = {mask, rep[11:0]};
