@@ -91,14 +91,17 @@ xlogic clk rst_n k0 k1 k2 k3 dec
 * bitlines (2 to 3.5 ns over the corners), and returns 3 ns before the next
 * rising edge. Coupled into the floating line during evaluation, it adds to
 * the cells' charge as it would before. Code 256 is no step; full code range is
-* +/-0.6 V through 20 fF, about +/-70 mV on the bitline.
+* +/-3 V through 4 fF, about +/-70 mV on the bitline. During calibration the
+* code carries the comparator's noise (benches/tb_decide.sv).
 
+* 4 fF adds about 2 % to each bitline. The 20 fF driven by 0.6 V used before
+* cut the count step by 9 % against the read path alone (design notes).
 vwin   win 0 pulse(0 1 {1.5*period+4n} 0.5n 0.5n {period/2-7.5n} {period})
-bstep  stepdrv 0 v = v(win) * 0.6 * ((v(step8_a)*256 + v(step7_a)*128 + v(step6_a)*64
+bstep  stepdrv 0 v = v(win) * 3.0 * ((v(step8_a)*256 + v(step7_a)*128 + v(step6_a)*64
 + + v(step5_a)*32 + v(step4_a)*16 + v(step3_a)*8 + v(step2_a)*4 + v(step1_a)*2
 + + v(step0_a)) / {vdd} - 256) / 256
-cstepm stepdrv xcore.rbl_m 20f
-cstepr 0       xcore.rbl_r 20f
+cstepm stepdrv xcore.rbl_m 4f
+cstepr 0       xcore.rbl_r 4f
 
 * ----------------------------------------------------------------------------
 * Run
