@@ -111,14 +111,15 @@ Xsr4   fr4  b4   vss vss sg13_lv_nmos w=4.8u l=0.13u ad=1.63p as=1.63p pd=10.3u 
 * ============================================================================
 * Keepers
 * ============================================================================
-* The divider nodes rest at vdd through off PMOS devices, so a decision takes
-* them down to about 0.6 V and never below ground. Kept at vss by off NMOS
-* devices, they fell to -0.47 V as the drain nodes fell and forward-biased the
-* keepers' junctions; the charge those junctions passed held a memory of past
-* decisions, and the latch's metastable decisions stopped the transient there.
-Xkm1   f1m vdd vdd vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u
-Xkm2   f2m vdd vdd vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u
-Xkr1   f1r vdd vdd vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u
-Xkr2   f2r vdd vdd vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u
+* Each divider node is clamped by a diode-connected PMOS to about one
+* threshold below vdd, where it sits near the bottom of each decision's swing,
+* so it never falls below ground. Kept at vss by off NMOS devices, the nodes
+* fell to -0.47 V as the drain nodes fell and forward-biased the keepers'
+* junctions. An off PMOS alone leaves the level to leakage, which the
+* simulator's 1 TOhm shunts beat.
+Xkm1   f1m f1m vdd vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u
+Xkm2   f2m f2m vdd vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u
+Xkr1   f1r f1r vdd vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u
+Xkr2   f2r f2r vdd vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u
 
 .ends trim_bank
