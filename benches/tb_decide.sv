@@ -174,13 +174,14 @@ module tb_decide (
   // Comparator noise during calibration
   // --------------------------------------------------------------------------
   // A fixed-seed 32-bit LFSR gives each calibration decision its own step
-  // code, the sum of two differences of 3-bit fields: zero mean, 4.58 codes
-  // rms, about 1.2 mV on the main bitline. It advances 16 bits a cycle, so no
-  // code repeats a shifted one. The transient has no noise of its own, and
-  // without this the fine search held the latch at its balance point.
+  // code, the sum of four differences of 3-bit fields: zero mean and 6.5
+  // codes rms, about 1.3 mV on the main bitline at 0.2 mV a code, the .noise
+  // estimate at ff_hot. It advances 24 bits a cycle, so no code reuses a
+  // shifted field. The transient has no noise of its own, and without this
+  // the fine search held the latch at its balance point.
 
   function automatic logic [31:0] lfsr_advance(input logic [31:0] state);
-    for (int i = 0; i < 16; i++)
+    for (int i = 0; i < 24; i++)
       state = {state[30:0], 1'b0} ^ (state[31] ? 32'h0040_0007 : 32'd0);
     return state;
   endfunction
@@ -191,8 +192,10 @@ module tb_decide (
     if (!rst_n) noise_state <= 32'h5EED_1D0C;
     else        noise_state <= lfsr_advance(noise_state);
 
-  wire signed [9:0] noise = 10'(noise_state[2:0]) - 10'(noise_state[5:3])
-                          + 10'(noise_state[8:6]) - 10'(noise_state[11:9]);
+  wire signed [9:0] noise = 10'(noise_state[2:0])   - 10'(noise_state[5:3])
+                          + 10'(noise_state[8:6])   - 10'(noise_state[11:9])
+                          + 10'(noise_state[14:12]) - 10'(noise_state[17:15])
+                          + 10'(noise_state[20:18]) - 10'(noise_state[23:21]);
 
   wire [10:0] trim_out = (phase == UNTRIMMED) ? 11'd1024 : trim;
   wire [8:0]  step     = searching ? 9'(middle + 10'sd256)
