@@ -805,3 +805,223 @@ after calibration at K = 4 and 12, +0.35 and +0.12 at mid-scale, done at
 Fix: that stage, in the circuit from the commit after this study, with
 junction areas that follow the new widths.
 
+
+42. Decide runs stopped in calibration with the latch undecided
+===============================================================
+
+Seen: CI's run of commit b685b41. The decide deck at ss_cold, K = 8, draw 1
+stopped on 'timestep too small' at 750.0 ns, and at fs_cold, K = 12, draw 2
+at 548.9 ns, both in a fine-search cycle of the calibration. In a rerun that
+saved the comparator's nodes, both latch outputs stayed at 0.49 V, within
+7 mV of each other, from 0.35 ns after the strobe to the stop, while the
+trim's divider nodes (f1m, f1r, f2m, f2r) fell to -0.31 to -0.47 V as the
+drain nodes fell.
+
+Cause: the fine search converges on the comparator's balance point by
+design, and the transient has no noise to break the tie. The divider nodes
+had no DC path but off NMOS keepers to vss, so each decision pushed them
+below ground and forward-biased the keepers' junctions; the charge those
+junctions passed also kept a memory of past decisions (note 20).
+
+Fix: two changes, one in the circuit and one in the bench.
+
+- Each divider node is clamped by a minimum diode-connected PMOS to vdd.
+  The node rests near vdd and its swing ends about one threshold below vdd,
+  where the clamp conducts, so it stays above ground. Tried first, off PMOS
+  keepers left the level to leakage. In the transient the 1 TOhm shunts beat
+  that leakage and the nodes still fell to -0.47 V, now with no junction.
+- The decide bench gives every calibration decision its own step on the
+  coupling source, from a fixed-seed LFSR in benches/tb_decide.sv. The code
+  is a sum of four differences of 3-bit fields, zero mean and 6.5 codes rms,
+  about 1.3 mV on the main bitline at the 0.2 mV a code measured in the
+  searches (0.197 mV at ss_cold, 0.21 mV at tt). That is the .noise estimate
+  at ff_hot (1.27 mV) and above the 0.99 mV at tt. The two searches after
+  done keep their noiseless bisection.
+
+The unselected plates of the mid and fine bits (mm7, fm4) still float. They
+fall to -0.39 and -0.12 V in a decision, as before, so the memory row stays
+open.
+
+The comparator bench gave these figures with the off NMOS keepers and with
+the diode clamps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, K = 12, before
+     - tt, K = 12, clamped
+     - ff_hot, K = 4, before
+     - ff_hot, K = 4, clamped
+   * - trim_step_mv
+     - 0.482
+     - 0.482
+     - 0.693
+     - 0.693
+   * - trim_step_counts
+     - 0.0207
+     - 0.0207
+     - 0.0256
+     - 0.0256
+   * - trim_coverage_min
+     - 1.264
+     - 1.264
+     - 1.257
+     - 1.249
+   * - trim_coverage_coarse_min
+     - 1.059
+     - 1.059
+     - 1.060
+     - 1.059
+   * - offset_mv (code 1024)
+     - -0.73
+     - -0.73
+     - -1.05
+     - -0.89
+   * - energy_pj
+     - 0.1079
+     - 0.1079
+     - 0.1520
+     - 0.1521
+
+Copies of the two stopped decks, made by ``signoff sim signoff/algaro.toml
+decide`` with the clamps and the bench noise, ran through:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Error, calibrated
+     - Error, mid-scale
+     - Count step
+     - Trim code
+     - Done
+     - Decisions right
+   * - ss_cold, K = 8, draw 1
+     - +0.028
+     - +0.204
+     - 21.08 mV
+     - 1041
+     - 22
+     - 100 %
+   * - ss_cold, K = 8, draw 2
+     - +0.083
+     - +0.131
+     - 21.01 mV
+     - 1027
+     - 22
+     - 100 %
+   * - fs_cold, K = 12, draw 2
+     - -0.037
+     - +0.060
+     - 22.09 mV
+     - 1033
+     - 28
+     - 100 %
+
+In those runs the divider nodes stayed between 0.37 V (first decision after
+the operating point) and 1.17 V at ss_cold, and between 0.60 and 1.49 V at
+tt. The clamp lets them rest up to 0.3 V above vdd after the drain nodes
+return, below any junction's turn-on. The latch resolved within 0.87 ns of
+the strobe in every decision.
+
+The searches after done measure what they measured before: tt, K = 12,
+draw 1 gave a mid-scale offset of 3.34 mV (0.143 count of 23.29 mV) with
+the clamps and the noise, against 3.41 mV (0.157 of 21.7 mV) in CI's run
+and 3.33 mV at reltol 5e-5 on the earlier circuit.
+
+43. Count step of the decide bench below the step bench's
+=========================================================
+
+Seen: the decide bench's own count step (count K against K+1 at the
+strobe) was 21.0 to 21.7 mV at tt, K = 12 and 19.4 mV at ss_cold, K = 11,
+where the step bench gives 23.34 and 21.25 mV. At ss_cold that is under the
+20 mV limit.
+
+Cause: the decide bench's coupling capacitors, 20 fF on each bitline, a
+load of the bench alone. Copies of the step bench at tt, draw 1 (600 ns
+each, about 2.5 CPU-minutes) separate the causes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step bench variant
+     - Least step (mV)
+     - Mean step (mV)
+   * - as generated: trapezoidal, KLU, reltol 1e-4
+     - 23.20
+     - 23.79
+   * - gear, KLU
+     - 23.13
+     - 23.71
+   * - trapezoidal, reltol 5e-5
+     - 23.41
+     - 23.78
+   * - 20 fF on each bitline
+     - 21.23
+     - 21.83
+   * - 20 fF on each bitline, gear, Sparse 1.3
+     - 21.38
+     - 21.78
+
+Integration method, solver and tolerance move the step by 1 % at most; the
+20 fF lowers it by 8.5 %, which is the whole gap.
+
+Fix: the coupling step drives 4 fF with five times the swing, so its charge
+a code is unchanged. The decide bench at tt, K = 12, draw 1 then reads a
+count step of 23.29 mV, against the step bench's 23.20 mV on the same draw. The step bench is
+unchanged, since it already measures what the column delivers.
+
+44. Whole-circuit figures at a tighter solver tolerance
+=======================================================
+
+Seen: with reltol 1e-3 the decide bench at tt, K = 12, draw 1 moved its
+calibrated error from +0.050 to -0.023 count, its mid-scale error from
++0.157 to +0.043 and its count step from 21.7 to 23.4 mV, so no run showed
+that reltol 1e-4 is converged.
+
+Check: the same decks at reltol 5e-5 (a copy of signoff/algaro.toml with
+only that option changed) against 1e-4, on the circuit of commit 76eaf76,
+before notes 42 and 43. Every figure moved by less than 0.01 count:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, K = 12, draw 1, 1e-4
+     - tt, 5e-5
+     - ss_cold, K = 12, draw 1, 1e-4
+     - ss_cold, 5e-5
+   * - Error, calibrated (count)
+     - +0.0495
+     - +0.0447
+     - +0.0548
+     - +0.0491
+   * - Error, mid-scale (count)
+     - +0.1567
+     - +0.1536
+     - +0.1381
+     - +0.1354
+   * - Count step (mV)
+     - 21.68
+     - 21.65
+     - 19.78
+     - 19.75
+   * - Trim code
+     - 1033
+     - 1032
+     - 1032
+     - 1032
+   * - Done (cycles)
+     - 28
+     - 28
+     - 28
+     - 28
+   * - CPU time (minutes)
+     - 12.1
+     - 15.1
+     - 12.7
+     - 15.1
+
+No figure moved by 0.02 count, so the window timing, strobe and kickback
+need no change for the tolerance, and reltol stays at 1e-4.
