@@ -179,6 +179,9 @@ module tb_decide (
   // estimate at ff_hot. It advances 24 bits a cycle, so no code reuses a
   // shifted field. The transient has no noise of its own, and without this
   // the fine search held the latch at its balance point.
+  // The code steps at the falling edge, 4 ns before the coupling window opens.
+  // Stepped at the rising edge, its bridges switched as the first write pulse
+  // began, and ff_hot, K = 4, draw 1 stopped there on 'timestep too small'.
 
   function automatic logic [31:0] lfsr_advance(input logic [31:0] state);
     for (int i = 0; i < 24; i++)
@@ -188,7 +191,7 @@ module tb_decide (
 
   logic [31:0] noise_state;
 
-  always_ff @(posedge clk or negedge rst_n)
+  always_ff @(negedge clk or negedge rst_n)
     if (!rst_n) noise_state <= 32'h5EED_1D0C;
     else        noise_state <= lfsr_advance(noise_state);
 
