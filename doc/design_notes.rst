@@ -835,8 +835,13 @@ Fix: two changes, one in the circuit and one in the bench.
   is a sum of four differences of 3-bit fields, zero mean and 6.5 codes rms,
   about 1.3 mV on the main bitline at the 0.2 mV a code measured in the
   searches (0.197 mV at ss_cold, 0.21 mV at tt). That is the .noise estimate
-  at ff_hot (1.27 mV) and above the 0.99 mV at tt. The two searches after
-  done keep their noiseless bisection.
+  at ff_hot (1.27 mV) and above the 0.99 mV at tt. The code steps at the
+  falling edge. Stepped at the rising edge, its bridges switched as the first
+  write pulse began, and ff_hot, K = 4, draw 1 stopped there at 82.4 ns, as
+  in notes 40 and 41. Copies of that deck to 150 ns ran through with the
+  clamps alone, with the bench's changes alone, and with both once the code
+  stepped at the falling edge. The two searches after done keep their
+  noiseless bisection.
 
 The unselected plates of the mid and fine bits (mm7, fm4) still float. They
 fall to -0.39 and -0.12 V in a decision, as before, so the memory row stays
@@ -885,7 +890,8 @@ the diode clamps.
      - 0.1521
 
 Copies of the two stopped decks, made by ``signoff sim signoff/algaro.toml
-decide`` with the clamps and the bench noise, ran through:
+decide`` with the clamps and the bench noise, ran through, as did the other
+ss_cold draw and the ff_hot deck of the first-write stop:
 
 .. list-table::
    :header-rows: 1
@@ -898,37 +904,46 @@ decide`` with the clamps and the bench noise, ran through:
      - Done
      - Decisions right
    * - ss_cold, K = 8, draw 1
-     - +0.028
-     - +0.204
-     - 21.08 mV
-     - 1041
+     - +0.027
+     - +0.203
+     - 21.04 mV
+     - 1039
      - 22
      - 100 %
    * - ss_cold, K = 8, draw 2
-     - +0.083
-     - +0.131
-     - 21.01 mV
-     - 1027
+     - +0.050
+     - +0.129
+     - 20.87 mV
+     - 1029
      - 22
      - 100 %
    * - fs_cold, K = 12, draw 2
-     - -0.037
-     - +0.060
-     - 22.09 mV
-     - 1033
+     - +0.008
+     - +0.063
+     - 22.03 mV
+     - 1030
+     - 28
+     - 100 %
+   * - ff_hot, K = 4, draw 1
+     - +0.023
+     - +0.302
+     - 26.22 mV
+     - 1044
      - 28
      - 100 %
 
-In those runs the divider nodes stayed between 0.37 V (first decision after
-the operating point) and 1.17 V at ss_cold, and between 0.60 and 1.49 V at
-tt. The clamp lets them rest up to 0.3 V above vdd after the drain nodes
-return, below any junction's turn-on. The latch resolved within 0.87 ns of
-the strobe in every decision.
+In those runs the divider nodes stayed between 0.37 V (at ss_cold, in the
+first decision after the operating point) and 1.81 V (at ff_hot). The
+clamp lets a node rest above vdd once the drain nodes return, by 0.1 V at
+ss_cold and up to 0.49 V at ff_hot, where the clamp's own drain junction
+to its n-well starts to conduct. The latch resolved within 0.84 ns of the
+strobe in every decision.
 
 The searches after done measure what they measured before: tt, K = 12,
-draw 1 gave a mid-scale offset of 3.34 mV (0.143 count of 23.29 mV) with
-the clamps and the noise, against 3.41 mV (0.157 of 21.7 mV) in CI's run
-and 3.33 mV at reltol 5e-5 on the earlier circuit.
+draw 1 gave a mid-scale offset of 3.32 mV (0.143 count of 23.28 mV) with
+the clamps, the noise and the smaller coupling capacitor (note 43), against
+3.40 mV (0.157 count of 21.68 mV) on the earlier circuit and bench at the
+same tolerance, 0.003 count apart.
 
 43. Count step of the decide bench below the step bench's
 =========================================================
@@ -971,6 +986,13 @@ Fix: the coupling step drives 4 fF with five times the swing, so its charge
 a code is unchanged. The decide bench at tt, K = 12, draw 1 then reads a
 count step of 23.29 mV, against the step bench's 23.20 mV on the same draw. The step bench is
 unchanged, since it already measures what the column delivers.
+
+The step is not re-centred here. With about 6 % more bitline capacitance
+from the read port's dummy devices, the least step of CI's step bench
+(21.09 mV at sf_hot) would fall to about 19.9 mV. Keeping 21 mV, 5 % over
+the limit, needs about 5.5 % more window, which Ct gives at about 1.87 um a
+side in place of 1.75 um (5.5 fF in place of 4.9 fF of the timing bitline's
+12 fF), to be checked with the step bench once the dummies are in.
 
 44. Whole-circuit figures at a tighter solver tolerance
 =======================================================
