@@ -42,7 +42,7 @@ XDM  tbl  pre   tbl vdd sg13_lv_pmos w=0.4u  l=0.13u as=0.136p ad=0.136p ps=1.48
 * than half of tbl's 12 fF, so Ct follows the column's capacitor over the
 * corners only in part. The steps at fs_cold and ss_cold, which bound count
 * 16 and the least step, come 7 % apart.
-XCT tbl vss cap_cmim w=1.75u l=1.75u
+XCT tbl vss cap_cmim w=1.87u l=1.87u
 
 * two ports, about 10 um each line
 Cw_tbl  tbl  vss 2f

@@ -111,15 +111,15 @@ Xsr4   fr4  b4   vss vss sg13_lv_nmos w=4.8u l=0.13u ad=1.63p as=1.63p pd=10.3u 
 * ============================================================================
 * Keepers
 * ============================================================================
-* Each divider node is clamped by a diode-connected PMOS to about one
-* threshold below vdd, where it sits near the bottom of each decision's swing,
-* so it never falls below ground. Kept at vss by off NMOS devices, the nodes
-* fell to -0.47 V as the drain nodes fell and forward-biased the keepers'
-* junctions. An off PMOS alone leaves the level to leakage, which the
-* simulator's 1 TOhm shunts beat.
-Xkm1   f1m f1m vdd vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u
-Xkm2   f2m f2m vdd vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u
-Xkr1   f1r f1r vdd vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u
-Xkr2   f2r f2r vdd vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u
+* Each divider node is held by an NMOS diode from vdd, so it never falls
+* below about a threshold under vdd. Kept at vss by off NMOS devices, the
+* nodes fell to -0.47 V as the drain nodes fell and forward-biased the
+* keepers' junctions. A diode-connected PMOS let them rest up to 0.49 V
+* above vdd at ff_hot, where its drain junction to the well conducts; the
+* NMOS diode's junction stays reverse-biased at both ends of the swing.
+Xkm1   vdd vdd f1m vss sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u
+Xkm2   vdd vdd f2m vss sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u
+Xkr1   vdd vdd f1r vss sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u
+Xkr2   vdd vdd f2r vss sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u
 
 .ends trim_bank
