@@ -1218,6 +1218,15 @@ ss_cold and up to 0.49 V at ff_hot, where the clamp's own drain junction
 to its n-well starts to conduct. The latch resolved within 0.84 ns of the
 strobe in every decision.
 
+The PMOS clamps were then replaced by NMOS diodes from vdd (gate and drain
+on vdd, source on the node), whose junction stays reverse-biased at both
+ends of the swing. Copies of the ss_cold, K = 8, draw 1 and ff_hot, K = 4,
+draw 1 decks gave +0.025 and +0.005 count after calibration with the nodes
+between 0.31 and 1.10 V and between 0.74 and 1.68 V, and the comparator
+bench gave a coverage of 1.268 (coarse 1.059) at tt, K = 12 and a step of
+0.693 mV with a coverage of 1.258 at ff_hot, K = 4, on the circuit with
+the turn-off dummies (commit fd7a44f).
+
 The searches after done measure what they measured before: tt, K = 12,
 draw 1 gave a mid-scale offset of 3.32 mV (0.143 count of 23.28 mV) with
 the clamps, the noise and the smaller coupling capacitor (note 47), against
@@ -1271,7 +1280,12 @@ from the read port's dummy devices, the least step of CI's step bench
 (21.09 mV at sf_hot) would fall to about 19.9 mV. Keeping 21 mV, 5 % over
 the limit, needs about 5.5 % more window, which Ct gives at about 1.87 um a
 side in place of 1.75 um (5.5 fF in place of 4.9 fF of the timing bitline's
-12 fF), to be checked with the step bench once the dummies are in.
+12 fF). With the dummies in and Ct at 1.87 um (commit fd7a44f), the step
+bench gives a least step of 20.67 mV at sf_hot, 21.11 mV at ss_cold and
+22.76 mV at tt, count 16 at 0.717 V at fs_cold (0.7 V), and the window
+4.13 to 5.62 ns (drivers bench, five corners). A larger Ct would take count
+16 below 0.7 V at fs_cold, so the least step keeps the 3 % margin it had
+before the dummies.
 
 48. Whole-circuit figures at a tighter solver tolerance
 =======================================================
