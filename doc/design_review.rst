@@ -459,6 +459,83 @@ are kept below with their status.
      - Open, estimate only.
      - none yet
 
+6. Review of the corners step
+============================
+
+The circuit of the corners step was reviewed by one reviewer who had no
+part in it, by reading its netlists, benches, notes and budget and with
+three short block runs; its findings were then checked with runs of the
+project, which gave G4 and G6. The table keeps each finding with what was
+done and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 27 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix or status
+     - Covered by
+   * - G1
+     - serious
+     - Each enabled row's switch couples its turn-off charge onto the
+       floating bitline after the trip, about 0.04 count a row. Weight-0
+       rows exist only in the main column, so eleven of them moved the
+       threshold by 0.44 count at tt and 0.47 at ff_hot, and no trim or
+       bench decision showed it.
+     - A 0.15 um turn-off dummy on the complement word line in every row
+       and in the half cell (design notes, note 42; section 7):
+       -0.0004 to +0.0008 count a row over the five corners. The decide
+       bench adds, at every K, count K with every other row enabled as
+       weight 0 and count K+1 with no weight-0 row (note 45).
+     - weight0 (weight0_shift); decide (decisions)
+   * - G2
+     - serious
+     - The level needs 3.5 to 5.2 us after a supply ramp, and calibration
+       counts decisions in cycles where the timing replica never tripped.
+     - Open, with the calibration that holds from power-up.
+     - review_trim_drift and trim_memory in signoff/pending for the
+       related terms; the power-up run is not built yet
+   * - G3
+     - serious
+     - The threshold-error budget omitted measured terms: supply drift
+       after calibration, the trim's memory, the half device's mismatch.
+     - The budget now lists every measured term (doc/threshold_budget.rst);
+       drift and memory stay open with the calibration that holds from
+       power-up.
+     - doc/threshold_budget.rst; review_trim_drift, trim_memory
+   * - G4
+     - serious
+     - Two decide runs stopped in calibration with the latch at its
+       balance point and the trim's divider nodes 0.31 to 0.47 V below
+       ground; the figures' dependence on the solver's tolerance was not
+       shown.
+     - NMOS diodes hold the divider nodes above ground, and the decide
+       bench gives each calibration decision a seeded step of 6.5 codes
+       rms, about 1.3 mV, the .noise estimate at ff_hot (note 46). reltol
+       5e-5 moved every figure by 0.006 count or less at tt and ss_cold,
+       K = 12 (note 48).
+     - decide (threshold_error, calibration_done, decisions)
+   * - G5
+     - minor
+     - The noise bench's stand-in input device was 4 by 0.5 um; cellread
+       counted the switch-on charge and redrew the level in every sample;
+       the energy at count 16 was not reported.
+     - Stand-in at 3 by 0.5 um (note 44); cellread against 32 ports on one
+       level, with the raw and level figures reported (note 43). The
+       energy at count 16 is not reported yet.
+     - noise; cellread
+   * - G6
+     - serious
+     - The decide bench's own count step was 21.0 to 21.7 mV at tt and
+       19.4 mV at ss_cold, where the step bench gave 23.34 and 21.25 mV.
+     - The decide bench's 20 fF coupling capacitors were the whole gap;
+       4 fF at five times the swing now (note 47), and the decide bench
+       prints count_step_mv beside the step bench's figure. Ct at 1.87 um
+       re-centres the step after the dummies.
+     - step (bitline_step); decide (count_step_mv)
+
 7. Review of the read port's turn-off dummy
 ===========================================
 
