@@ -495,8 +495,7 @@ done and the run that covers it.
      - The level needs 3.5 to 5.2 us after a supply ramp, and calibration
        counts decisions in cycles where the timing replica never tripped.
      - Open, with the calibration that holds from power-up.
-     - review_trim_drift and trim_memory in signoff/pending for the
-       related terms; the power-up run is not built yet
+     - review_power_up in signoff/pending
    * - G3
      - serious
      - The threshold-error budget omitted measured terms: supply drift
@@ -525,7 +524,7 @@ done and the run that covers it.
      - Stand-in at 3 by 0.5 um (note 44); cellread against 32 ports on one
        level, with the raw and level figures reported (note 43). The
        energy at count 16 is not reported yet.
-     - noise; cellread
+     - noise; cellread; review_energy_count16 in signoff/pending
    * - G6
      - serious
      - The decide bench's own count step was 21.0 to 21.7 mV at tt and
