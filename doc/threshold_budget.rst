@@ -63,16 +63,44 @@ budget does.
      - +0.025 count (K = 8)
      - +0.015 count (ss_cold, K = 12)
      - decide bench, --samples 0
+   * - Enabled weight-0 rows, with the turn-off dummies
+     - -0.0003 count a row, -0.004 count for twelve rows (K = 4)
+     - +0.0008 count a row at ff_hot, +0.010 count for twelve rows
+     - weight0 bench, five corners
+   * - Cell against cell over the window, one level
+     - 0.0117 of a count sigma
+     - 0.0133 at ss_cold
+     - cellread, 30 samples (read_current_sigma)
+   * - The level's own draw
+     - 0.0167 of the mean sigma, common to the main, replica and timing
+       ports, so the replica-timed window takes it out in counts
+     - 0.0182 at fs_cold
+     - cellread, 30 samples (read_level_sigma)
+   * - Solver tolerance, reltol 5e-5 against 1e-4
+     - 0.005 count (K = 12, draw 1)
+     - 0.006 count (ss_cold, K = 12, draw 1)
+     - decide bench, design notes, note 48
+   * - Trim's memory of past decisions
+     - not measured on the present trim
+     - up to 3 mV (about 0.13 count) at fs_cold, K = 12, before the
+       divider clamps
+     - trim_memory in signoff/pending
    * - Supply moved after calibration, 1.32 V to 1.08 V
      - comparator alone: 88 % of the correction kept, tt process
-     - whole circuit not recorded yet
-     - comparator bench at three supplies; make drift
+     - -0.101 count at ss_cold, K = 8, nominal devices, on an earlier
+       circuit (commit bb5014f)
+     - comparator bench at three supplies; make drift (doc/drift.txt)
 
 2. Reading the table
 ====================
 
 With the nominal decide figures as the systematic part (0.015 to 0.025
-count) and the row-set and noise cases of the search tests as the random
-part (0.073 count worst of 105 draws), the budget leaves more than a third
-of the 0.2 count limit. The supply and temperature moved after calibration are
-the part not yet measured on the whole circuit.
+count), the weight-0 residue (0.010 count at twelve rows) and the solver's
+tolerance (0.006 count), and the row-set and noise cases of the search
+tests as the random part (0.073 count worst of 105 draws), the budget
+leaves about a third of the 0.2 count limit for the terms still open. Those
+are the supply and temperature moved after calibration (-0.101 count at
+ss_cold on an earlier circuit) and the trim's memory of past decisions, and
+together they can take the rest. Both stay in signoff/pending until the
+calibration that holds from power-up, through history and drift, is
+built.
