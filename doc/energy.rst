@@ -7,12 +7,13 @@ Algaro energy per decision
 
 The supply energy of one decision at tt is split by block below. Each block's
 figure comes from its own supply in the drivers bench
-(``signoff sim signoff/algaro.toml drivers --corner tt --samples 0``, one
-40 ns cycle with 8 and 9 rows on two bitlines) or, for the comparator, from
-the comparator bench (``signoff sim signoff/algaro.toml comparator --corner
-tt --at kcode=12 --samples 0``), all on the schematic. The K = 12 column
-assumes 25 enabled read ports a decision (count 12.5 on average on the main
-bitline, 12 replica rows and the half cell) and 26 word lines.
+(``signoff sim signoff/algaro.toml drivers --corner tt``, one 40 ns cycle
+with 8 and 9 rows on two bitlines, commit fd7a44f) or, for the comparator,
+from the comparator bench (``signoff sim signoff/algaro.toml comparator
+--corner tt --at kcode=12``, the same commit), all on the schematic. The
+K = 12 column assumes 25 enabled read ports a decision (count 12.5 on
+average on the main bitline, 12 replica rows and the half cell) and 26 word
+lines.
 
 .. list-table::
    :header-rows: 1
@@ -23,21 +24,22 @@ bitline, 12 replica rows and the half cell) and 26 word lines.
      - Scaled to K = 12 (fJ)
      - Basis
    * - Bitlines, precharge restore
-     - 213
-     - 313
-     - 12.5 fJ a port: the count's charge on 0.27 pF and the cells'
+     - 218
+     - 321
+     - 12.9 fJ a port: the count's charge on 0.28 pF and the cells'
        current during the 2.0 ns precharge hold
    * - Word lines and their drivers
-     - 182
-     - 279
-     - 10.7 fJ a line, full swing on one row switch and 3 fF of wire
+     - 172
+     - 263
+     - 10.1 fJ a line: full swing on one row switch, one turn-off dummy
+       and 1 fF of wire on each of the word line and its complement
    * - Clock phases
      - 209
      - 209
      - every cycle, the write pulse only in a write cycle
    * - Timing replica and its line
-     - 64
-     - 64
+     - 63
+     - 63
      - every cycle
    * - Word-line level (rwl_bias)
      - 51
@@ -49,11 +51,12 @@ bitline, 12 replica rows and the half cell) and 26 word lines.
      - comparator bench, mid-scale
    * - Total
      -
-     - 1023
+     - 1015
      - against 1.0 pJ (specification)
 
-The decide bench measures the whole supply over its eight decisions. Its
-figures at tt, two mismatch draws each, are given in section 2.
+The decide bench measures the whole supply over its eight decisions on
+mixed rows. Its figures at tt, two mismatch draws each, are given in
+section 2.
 
 2. Measured in the decide bench
 ===============================
@@ -94,3 +97,11 @@ stage has a footer that is on only in evaluation and precharge, so it no
 longer draws current from the trip to the next precharge. The hold is 2.0 ns
 at tt and the word-line drivers use minimum devices. Design note 30 gives
 the runs.
+
+Each row now carries a turn-off dummy on its complement word line (design
+notes, note 42). With the word line's earlier 15 um wire estimate on the
+complement as well, a switching line cost 15.85 fJ against 11.39 fJ
+(drivers bench, tt), which would have put K = 12 at about 1.08 pJ. The
+drivers abut the column on its bitline side, where the switch and the
+dummy sit, and both lines are estimated at 5 um, so a line costs 10.1 fJ.
+The drawn column must keep the read port on that side.
