@@ -11,9 +11,11 @@ replica, so the threshold follows the column's own read current.
 
 Each cell's read port is a long access device (0.5 by 8 um) whose gate sits
 on the regulated level vrwl all the time, selected by a short row switch on
-a full-swing word line. The bitlines are released 2 to 3 ns after the word
-lines rise and integrate the cells' current until a replica timing line of
-two such ports trips. The calibration sets the trim's coarse bits by
+a full-swing word line. A half-width dummy beside each switch, gated by the
+word line's complement, takes back the switch's charge as the line falls,
+so an enabled row that holds 0 leaves the bitline where it was. The
+bitlines are released 2 to 3 ns after the word lines rise and integrate the
+cells' current until a replica timing line of two such ports trips. The calibration sets the trim's coarse bits by
 successive approximation and averages one fine search per row set of a
 partition that weighs every main row equally.
 
@@ -33,6 +35,7 @@ rtl/algaro_ctrl.sv.
                v              v       |      v           |
          +--------------------------+ |  write_driver    |
          | 16 rwl_driver (x / mask) | |  (wwl, fbl, inc) |
+         | rwl and its complement   | |                  |
 rwl_bias +--------------------------+ |      |           |
    |                |                 v      v           |
    |     +---------------------+  +----------------------+
