@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
 # ============================================================================
-# gen_benches.py  Types out the function and step testbenches
+# gen_benches.py  Types out the function, step and weight-0 testbenches
 # ============================================================================
 """Writes benches/function.sp (reset, calibration at K = 8, a weight pattern
 written and read back row by row through the decision, then decisions at
-counts K+1 and K on overlapping rows) and benches/step.sp (the main bitline
-at the strobe for counts 3 to 13). Run from the project root."""
+counts K+1 and K on overlapping rows), benches/step.sp (the main bitline
+at the strobe for counts 3 to 13) and benches/weight0.sp (the bitline's
+shift per enabled weight-0 row). Run from the project root."""
 
 import math
 from pathlib import Path
