@@ -1340,3 +1340,33 @@ before notes 46 and 47. Every figure moved by less than 0.01 count:
 
 No figure moved by 0.02 count, so the window timing, strobe and kickback
 need no change for the tolerance, and reltol stays at 1e-4.
+
+49. Decide runs stopped at the start of a write pulse
+=====================================================
+
+Seen: CI's run of commit fd7a44f (.ci/run on a clean clone). Decide runs
+stopped on 'timestep too small' at the start of a write pulse, 2.0 to 3.5 ns
+after a rising edge: ff_hot, draw 2, at K = 4, 8 and 12 at 42.48 ns, in the
+calibration's first write (all ones into both columns); ff_hot, draw 1, at
+K = 4 and 12 at 1202.6 ns, in the first write of a zero after done; ss_cold,
+K = 8, draw 1 at 1563.5 ns and tt, K = 4, draw 2 at 2042.2 ns, both in zero
+writes beside the untrimmed search; fs_cold, K = 12, draw 2 at 2123.0 ns, in
+the last zero write. A copy of the ff_hot, K = 4, draw 2 deck cut to 50 ns,
+with its write-delay nodes saved, stops at the same point with wd1 falling
+through 0.54 V and the restoring inverter's output wd2 rising through
+0.57 V, before wd4 and the write pulse move.
+
+Cause: not found in the circuit. Copies of that 50 ns deck ran through with
+a 0.1 ns largest step, and with the write delay's slow pull-down at 5 um
+in place of 10 um, and stopped at 42.41 ns with reltol 5e-5, with the
+10 um pull-down split into ten 1 um sections (at 44.3 ns, as its slower
+ramp met the inverter), and with reset released after the first rising
+edge (at 82.4 ns, in the same first write one cycle later). So the stop
+rests on the slow ramp of wd1 meeting the restoring inverter on the 0.2 ns
+time grid, as in notes 40 and 41. The turn-off dummies changed every later
+device's mismatch draw, so other draws meet it now, and the decide bench's
+zero writes for the decision with every row enabled (note 45) put up to
+thirteen more write pulses into each run.
+
+Fix: none yet. A write delay that does not rest on a slow ramp into a
+high-gain inverter is the change to try, checked on these decks.
