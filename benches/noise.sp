@@ -21,6 +21,12 @@ Algaro noise bench: read-out noise referred to the bitline, .noise estimate
 .include ../cells/algaro_column.spice
 .csparam supply = {vdd}
 
+* 1 TOhm from every node to ground, as in the transient benches: without it
+* the operating point and the detector's dc sweep lost a column cell's
+* storage node at tt and ss_cold (CI's run of commit fd7a44f). Its current
+* noise density is about 1e-7 of one cell's shot noise.
+.option rshunt=1e12
+
 * ----------------------------------------------------------------------------
 * Capacitance of the read bitline, the timing line and a drain node
 * ----------------------------------------------------------------------------
@@ -36,6 +42,15 @@ xcol    vdd blc vvssc vrwl
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + fbl fbl fbl fbl fbl fbl fbl fbl fbl fbl fbl fbl fbl fbl fbl fbl
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 algaro_column
+* every idle cell of the column starts at weight 0
+.nodeset v(xcol.xrow0.q)=0 v(xcol.xrow1.q)=0 v(xcol.xrow2.q)=0 v(xcol.xrow3.q)=0
+.nodeset v(xcol.xrow4.q)=0 v(xcol.xrow5.q)=0 v(xcol.xrow6.q)=0 v(xcol.xrow7.q)=0
+.nodeset v(xcol.xrow8.q)=0 v(xcol.xrow9.q)=0 v(xcol.xrow10.q)=0 v(xcol.xrow11.q)=0
+.nodeset v(xcol.xrow12.q)=0 v(xcol.xrow13.q)=0 v(xcol.xrow14.q)=0 v(xcol.xrow15.q)=0
+.nodeset v(xcol.xrow0.qb)={vdd} v(xcol.xrow1.qb)={vdd} v(xcol.xrow2.qb)={vdd} v(xcol.xrow3.qb)={vdd}
+.nodeset v(xcol.xrow4.qb)={vdd} v(xcol.xrow5.qb)={vdd} v(xcol.xrow6.qb)={vdd} v(xcol.xrow7.qb)={vdd}
+.nodeset v(xcol.xrow8.qb)={vdd} v(xcol.xrow9.qb)={vdd} v(xcol.xrow10.qb)={vdd} v(xcol.xrow11.qb)={vdd}
+.nodeset v(xcol.xrow12.qb)={vdd} v(xcol.xrow13.qb)={vdd} v(xcol.xrow14.qb)={vdd} v(xcol.xrow15.qb)={vdd}
 xpre    vdd blc vdd 0 precharge
 xhalf   blc 0 vdd vrwl vvssc vdd 0 half_cell
 xcmp    blc cmref 0 outm outr dm dr vdd 0 strongarm
