@@ -74,73 +74,76 @@ The top level, `algaro` in cells/algaro.spice, has these ports.
 The table gives each row of the specification at the typical corner (tt,
 1.2 V, 27 C) and at its worst corner, from schematic netlists with ngspice in
 one run of CI on a clean clone (`signoff run signoff/algaro.toml`, the run
-of commit 78ca47e). Commit b685b41 changed the write-pulse delay after
-that run (design notes, note 41); its own CI run is summed up below the
-tables. No part is drawn yet, so no figure comes from an extracted
-layout. Rows that are not met, and the parts not built yet, are listed in
-signoff/pending.
+of commit fd7a44f). No part is drawn yet, so no figure comes from an
+extracted layout. Rows that are not met, and the parts not built yet, are
+listed in signoff/pending. Eight of the thirty decide runs stopped on
+'timestep too small' at the start of a write pulse (design notes, note 49),
+so the decide rows stay on that list.
 
 | Row | Limit | tt | Worst corner |
 |---|---|---|---|
 | function_typical, function | 100 % | 100 % | 100 % at all five corners |
-| threshold_error | within +-0.2 count at K = 4, 8, 12 | -0.015 to +0.051 count | -0.016 (fs_cold, K = 12) to +0.062 (ss_cold, K = 8) over the 28 runs that ran; ff_hot draw 1 at K = 4 and 12 stops on 'timestep too small' in the first write (pending) |
-| threshold_error_untrimmed | reported | +0.12 to +0.44 count | +0.02 to +0.48 count; calibration lowered the error in all 28 runs |
+| threshold_error | within +-0.2 count at K = 4, 8, 12 | +0.020 to +0.056 count | -0.033 (ss_cold, K = 12) to +0.096 (fs_cold, K = 12) over the 22 runs that ran; 8 stopped (pending) |
+| threshold_error_untrimmed | reported | -0.61 to -0.37 count | -0.68 to -0.35 count; calibration brought every run nearer K + 0.5 |
 | calibration_done | at most 100 cycles | 22 (K = 8), 28 (K = 4, 12) | the same in every run that ran |
-| decisions | 100 % | 100 % | 100 % in every run that ran |
-| energy | at most 1.0 pJ at tt | 0.65 / 0.81 / 0.96 pJ at K = 4 / 8 / 12 | tt only |
-| read_current_sigma | at most 0.02 of a count | 0.0153 | 0.0163 at ss_cold (30 draws a corner); see the design review, W1 |
-| bitline_step | at least 20 mV | 23.34 mV | 21.09 mV at sf_hot |
-| readout_noise | at most 1.5 mV | 0.99 mV | 1.27 mV at ff_hot (.noise estimate) |
-| readout_noise_stretch | at most 0.8 mV (stretch) | 0.99 mV, missed | 1.27 mV at ff_hot |
-| hold_margin | at least 150 mV at 1.08 V | 428 mV | 374 mV at ff_hot (least of 30 draws) |
-| decisions_50mhz | 100 % at K = 12 (stretch) | no figure | no figure at any corner (pending) |
+| decisions | 100 % | 100 % of 11 | 100 % in every run that ran, the decision with 16 - K weight-0 rows enabled among them |
+| energy | at most 1.0 pJ at tt | 0.635 / 0.784 / 0.929 pJ at K = 4 / 8 / 12 | tt only; K = 4, draw 2 stopped (pending) |
+| read_current_sigma | at most 0.02 of a count | 0.0117 | 0.0133 at ss_cold (30 draws a corner, one cell against 32 on one level) |
+| bitline_step | at least 20 mV | 22.76 mV | 20.67 mV at sf_hot |
+| readout_noise | at most 1.5 mV | 0.99 mV | 1.25 mV at ff_hot (.noise estimate); see below |
+| readout_noise_stretch | at most 0.8 mV (stretch) | 0.99 mV, missed | 1.25 mV at ff_hot |
+| hold_margin | at least 150 mV at 1.08 V | 451 mV | 381 mV at ff_hot (least of 30 draws) |
+| decisions_50mhz | 100 % at K = 12 (stretch) | 100 % | 100 % at ff_hot, sf_hot and fs_cold; ss_cold stopped (pending) |
+| bias_stability_idle, _loaded | at most 20 % overshoot | 0 %, 6.4 % | 13.0 % at ff_hot |
+| bias_startup_time | at most 10 us | 3.54 us | 5.21 us at ff_hot |
+| bias_startup_unique | at most 1 mV | 0 mV | 0.0001 mV at ff_hot |
 | model_bitline, logic_bench, logic_bench_checks, reset_test, flow_*, column_area | see the specification | not built yet | signoff/pending |
 
+In that run the noise bench's operating point failed at tt, ss_cold and
+sf_hot. The bench now has the transient benches' 1 TOhm shunts and starts
+the column's idle cells at weight 0; `signoff sim signoff/algaro.toml noise`
+on the same circuit then gives 0.81 to 1.25 mV over the five corners, the
+figures above.
+
 The threshold error of every decide run, in counts, after calibration and
-(in brackets) with the trim at mid-scale, draw 1 / draw 2:
+(in brackets) with the trim at mid-scale, draw 1 / draw 2, from the same
+run:
 
 | Corner | K = 4 | K = 8 | K = 12 |
 |---|---|---|---|
-| tt | +0.035 (+0.44) / -0.005 (+0.28) | +0.016 (+0.23) / +0.040 (+0.24) | +0.051 (+0.17) / -0.015 (+0.12) |
-| ss_cold | +0.024 (+0.47) / -0.001 (+0.15) | +0.001 (+0.24) / +0.062 (+0.13) | +0.048 (+0.13) / -0.006 (+0.02) |
-| ff_hot | no figure / +0.001 (+0.43) | +0.003 (+0.16) / +0.045 (+0.37) | no figure / -0.011 (+0.24) |
-| sf_hot | +0.007 (+0.44) / +0.001 (+0.30) | +0.007 (+0.25) / +0.052 (+0.24) | +0.031 (+0.17) / -0.010 (+0.12) |
-| fs_cold | +0.031 (+0.48) / +0.008 (+0.20) | +0.007 (+0.24) / +0.054 (+0.16) | +0.041 (+0.17) / -0.016 (+0.06) |
+| tt | +0.020 (-0.61) / stopped | +0.028 (-0.45) / +0.045 (-0.50) | +0.056 (-0.37) / +0.034 (-0.51) |
+| ss_cold | +0.014 (-0.65) / -0.015 (-0.66) | stopped / +0.047 (-0.54) | +0.037 (-0.38) / -0.033 (-0.54) |
+| ff_hot | stopped / stopped | +0.004 (-0.41) / stopped | stopped / stopped |
+| sf_hot | +0.022 (-0.68) / +0.007 (-0.62) | +0.055 (-0.52) / +0.095 (-0.51) | +0.057 (-0.44) / +0.063 (-0.52) |
+| fs_cold | +0.010 (-0.63) / -0.020 (-0.64) | -0.001 (-0.46) / +0.041 (-0.51) | +0.096 (-0.35) / stopped |
 
 The project's own rows from the same run are given below.
 
 | Row | Limit | tt | Worst corner |
 |---|---|---|---|
-| evaluation_time | 3 to 8 ns | 4.32 ns | 3.92 (sf_hot) to 5.35 ns (ff_hot) |
-| precharge_hold | at least 1.5 ns | 1.98 ns | 1.76 ns at ff_hot |
-| bitline_peak | at most 5 mV above vdd | 1.67 mV | 1.70 mV at ss_cold |
-| timing_bitline_peak | at most 5 mV above vdd | 4.16 mV | 4.16 mV at tt |
+| weight0_shift | within +-0.01 count a row | -0.0003 count | +0.0008 count at ff_hot |
+| evaluation_time | 3 to 8 ns | 4.55 ns | 4.13 (sf_hot) to 5.62 ns (ff_hot) |
+| precharge_hold | at least 1.5 ns | 2.01 ns | 1.77 ns at ff_hot |
+| bitline_peak | at most 5 mV above vdd | 0.13 mV | 1.37 mV at ff_hot |
+| timing_bitline_peak | at most 5 mV above vdd | 4.45 mV | 4.45 mV at tt |
 | wordline_level_movement | at most 25 mV | 7.5 mV | 9.0 mV at ff_hot |
-| bitline_full_count | at least 0.7 V at 1.08 V | | 0.714 V at fs_cold |
-| bias_stability_loaded, _idle | at most 20 % overshoot | 6.4 %, 0 % | 13.0 % at ff_hot |
-| bias_startup_time | at most 10 us | 3.5 us | 5.2 us at ff_hot |
+| bitline_full_count | at least 0.7 V at 1.08 V | | 0.717 V at fs_cold |
 | bias_current | at most 2 uA | 1.15 uA | 1.21 uA at ss_cold |
 | trim_step, trim_step_counts | at most 0.8 mV, 0.04 count, ff_hot K = 4 | | 0.69 mV, 0.026 count |
-| trim_range, trim_range_counts | at least 58 mV, 2 counts, ss_cold K = 12 | | 135.5 mV, 6.34 counts |
-| trim_coverage, trim_coverage_coarse | at least 1.15 and 1.0 | | 1.253 (ff_hot) and 1.057 (sf_hot) |
+| trim_range, trim_range_counts | at least 58 mV, 2 counts, ss_cold K = 12 | | 135.8 mV, 6.36 counts |
+| trim_coverage, trim_coverage_coarse | at least 1.15 and 1.0 | 1.268, 1.059 | 1.255 (ff_hot) and 1.057 (sf_hot) |
 | comparator_energy | at most 0.10 pJ at tt | 0.108 pJ, missed | tt only |
 | read_model_step_spread | at most 3 % | 1.71 % | tt only |
+| read_current_sigma_raw, read_level_sigma | reported | 0.0208, 0.0166 | tt only in CI; 0.0221 and 0.0182 at most over the corners (design notes, note 43) |
 
 The planted fault read_length (read access device at the kit's minimum
-length) fails read_current_sigma, as it must.
+length) fails read_current_sigma (0.136 to 0.218 over the corners), as it
+must.
 
-CI's run of commit b685b41, with the write-pulse delay of note 41: the two
-ff_hot draws that stopped above now give +0.022 and +0.029 count; ss_cold,
-K = 8, draw 1 and fs_cold, K = 12, draw 2 stop on 'timestep too small' in
-calibration (signoff/pending); the other decide runs give -0.027 to +0.057
-count after calibration, each below its mid-scale error, and energy at tt is
-0.65 / 0.81 / 0.96 pJ at K = 4 / 8 / 12. That run ended SIGNOFF OPEN and took
-75.4 minutes on 8 cores and 572 CPU-minutes.
-
-CI (.ci/run on a clean clone with an empty HOME) took 66.0 minutes on 8
-cores and 501 CPU-minutes, against 45 minutes and 200 CPU-minutes. A decide
-run takes about 11.6 CPU-minutes and a function run about 13.4, one thread
-each with other runs sharing the machine (signoff/pending, bench_run_time).
+CI (.ci/run on a clean clone with an empty HOME) took 66.7 minutes on 8
+cores and 522 CPU-minutes, against 45 minutes and 200 CPU-minutes
+(signoff/pending, bench_run_time). `make typical`, the function bench at tt,
+took 12.2 minutes and 12.2 CPU-minutes with other runs sharing the machine.
 
 ## 4. Set-up
 
