@@ -87,12 +87,12 @@ so the decide rows stay on that list.
 | threshold_error_untrimmed | reported | -0.61 to -0.37 count | -0.68 to -0.35 count; calibration brought every run nearer K + 0.5 |
 | calibration_done | at most 100 cycles | 22 (K = 8), 28 (K = 4, 12) | the same in every run that ran |
 | decisions | 100 % | 100 % of 11 | 100 % in every run that ran, the decision with 16 - K weight-0 rows enabled among them |
-| energy | at most 1.0 pJ at tt | 0.635 / 0.784 / 0.929 pJ at K = 4 / 8 / 12 | tt only; K = 4, draw 2 stopped (pending) |
+| energy | at most 1.0 pJ at tt | 0.635 pJ (K = 4), 0.784 and 0.785 pJ (K = 8), 0.928 and 0.929 pJ (K = 12) | tt only; K = 4, draw 2 stopped (pending) |
 | read_current_sigma | at most 0.02 of a count | 0.0117 | 0.0133 at ss_cold (30 draws a corner, one cell against 32 on one level) |
 | bitline_step | at least 20 mV | 22.76 mV | 20.67 mV at sf_hot |
 | readout_noise | at most 1.5 mV | 0.99 mV | 1.25 mV at ff_hot (.noise estimate); see below |
 | readout_noise_stretch | at most 0.8 mV (stretch) | 0.99 mV, missed | 1.25 mV at ff_hot |
-| hold_margin | at least 150 mV at 1.08 V | 451 mV | 381 mV at ff_hot (least of 30 draws) |
+| hold_margin | at least 150 mV at 1.08 V | 433 mV (least of 30 draws) | 381 mV at ff_hot (least of 30 draws) |
 | decisions_50mhz | 100 % at K = 12 (stretch) | 100 % | 100 % at ff_hot, sf_hot and fs_cold; ss_cold stopped (pending) |
 | bias_stability_idle, _loaded | at most 20 % overshoot | 0 %, 6.4 % | 13.0 % at ff_hot |
 | bias_startup_time | at most 10 us | 3.54 us | 5.21 us at ff_hot |
@@ -142,8 +142,11 @@ must.
 
 CI (.ci/run on a clean clone with an empty HOME) took 66.7 minutes on 8
 cores and 522 CPU-minutes, against 45 minutes and 200 CPU-minutes
-(signoff/pending, bench_run_time). `make typical`, the function bench at tt,
-took 12.2 minutes and 12.2 CPU-minutes with other runs sharing the machine.
+(signoff/pending, bench_run_time). The main job's bench (`make typical`
+runs the function bench at tt) took 12.2 minutes and 12.2 CPU-minutes as
+`signoff sim` on commit 0a88786, before the trim clamps and the new Ct,
+with other runs sharing the machine; `make typical` itself was not timed in
+a fresh clone.
 
 ## 4. Set-up
 
