@@ -514,8 +514,11 @@ done and the run that covers it.
        bench gives each calibration decision a seeded step of 6.5 codes
        rms, about 1.3 mV, the .noise estimate at ff_hot (note 46). reltol
        5e-5 moved every figure by 0.006 count or less at tt and ss_cold,
-       K = 12 (note 48).
-     - decide (threshold_error, calibration_done, decisions)
+       K = 12 (note 48). The two stopped decks ran through. In CI's run of
+       commit fd7a44f eight other decide runs stopped at the start of a
+       write pulse (note 49), so the decide rows stay open.
+     - decide (threshold_error, calibration_done, decisions), in
+       signoff/pending
    * - G5
      - minor
      - The noise bench's stand-in input device was 4 by 0.5 um; cellread

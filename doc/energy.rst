@@ -61,6 +61,11 @@ section 2.
 2. Measured in the decide bench
 ===============================
 
+The table gives CI's run of the decide bench at tt (``signoff run
+signoff/algaro.toml``, schematic, commit fd7a44f), over its eight decisions
+on mixed rows. Draw 2 at K = 4 stopped on 'timestep too small' in a write
+of a zero after done and gave no figure (design notes, note 49).
+
 .. list-table::
    :header-rows: 1
    :widths: 20 20 20
@@ -69,19 +74,16 @@ section 2.
      - Draw 1 (pJ)
      - Draw 2 (pJ)
    * - 4
-     - 0.649
-     - 0.651
+     - 0.635
+     - no figure
    * - 8
-     - 0.805
-     - 0.806
+     - 0.784
+     - 0.785
    * - 12
-     - 0.962
-     - 0.962
+     - 0.928
+     - 0.929
 
-The table gives CI's run of the decide bench at tt (``signoff run
-signoff/algaro.toml``, schematic, commit 78ca47e). The block estimate of
-section 1, made on an earlier commit with the same read path, reads about
-6 % high at K = 12.
+The block estimate of section 1 reads about 9 % high at K = 12.
 
 3. What changed since the first circuit
 =======================================
