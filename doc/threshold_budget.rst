@@ -60,8 +60,10 @@ budget does.
      - single-port study of the review of the read path at 1.6 uA
    * - Calibration against operation, nominal devices (half device on, x
        in place of the mask, weight-0 rows written)
-     - +0.025 count (K = 8)
-     - +0.015 count (ss_cold, K = 12)
+     - +0.025 count (K = 8) on an earlier circuit; -0.011 count (K = 12)
+       with the turn-off dummies, before the trim clamps and the new Ct
+       (commit 3740458)
+     - +0.015 count (ss_cold, K = 12) on an earlier circuit
      - decide bench, --samples 0
    * - Enabled weight-0 rows, with the turn-off dummies
      - -0.0003 count a row, -0.004 count for twelve rows (K = 4)
