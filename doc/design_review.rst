@@ -535,8 +535,11 @@ done and the run that covers it.
      - The decide bench's 20 fF coupling capacitors were the whole gap;
        4 fF at five times the swing now (note 47), and the decide bench
        prints count_step_mv beside the step bench's figure. Ct at 1.87 um
-       re-centres the step after the dummies.
-     - step (bitline_step); decide (count_step_mv)
+       re-centres the step after the dummies. Open: in CI's run of commit
+       fd7a44f the decide bench reads 19.83 mV at ss_cold, K = 12, against
+       the step bench's least step of 21.11 mV there.
+     - step (bitline_step); decide (count_step_mv);
+       review_step_whole_circuit in signoff/pending
 
 7. Review of the read port's turn-off dummy
 ===========================================
