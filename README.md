@@ -89,7 +89,7 @@ so the decide rows stay on that list.
 | decisions | 100 % | 100 % of 11 | 100 % in every run that ran, the decision with 16 - K weight-0 rows enabled among them |
 | energy | at most 1.0 pJ at tt | 0.635 pJ (K = 4), 0.784 and 0.785 pJ (K = 8), 0.928 and 0.929 pJ (K = 12) | tt only; K = 4, draw 2 stopped (pending) |
 | read_current_sigma | at most 0.02 of a count | 0.0117 | 0.0133 at ss_cold (30 draws a corner, one cell against 32 on one level) |
-| bitline_step | at least 20 mV | 22.76 mV | 20.67 mV at sf_hot |
+| bitline_step | at least 20 mV | 22.76 mV | 20.67 mV at sf_hot on the step bench; the decide bench reads 19.83 mV at ss_cold, K = 12 (pending) |
 | readout_noise | at most 1.5 mV | 0.99 mV | 1.25 mV at ff_hot (.noise estimate); see below |
 | readout_noise_stretch | at most 0.8 mV (stretch) | 0.99 mV, missed | 1.25 mV at ff_hot |
 | hold_margin | at least 150 mV at 1.08 V | 433 mV (least of 30 draws) | 381 mV at ff_hot (least of 30 draws) |
