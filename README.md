@@ -142,11 +142,9 @@ must.
 
 CI (.ci/run on a clean clone with an empty HOME) took 66.7 minutes on 8
 cores and 522 CPU-minutes, against 45 minutes and 200 CPU-minutes
-(signoff/pending, bench_run_time). The main job's bench (`make typical`
-runs the function bench at tt) took 12.2 minutes and 12.2 CPU-minutes as
-`signoff sim` on commit 0a88786, before the trim clamps and the new Ct,
-with other runs sharing the machine; `make typical` itself was not timed in
-a fresh clone.
+(signoff/pending, bench_run_time). `make typical` in a fresh clone with an
+empty HOME took 11.5 minutes and 11.0 CPU-minutes, with other runs sharing
+the machine.
 
 ## 4. Set-up
 
