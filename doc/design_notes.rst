@@ -1368,5 +1368,14 @@ device's mismatch draw, so other draws meet it now, and the decide bench's
 zero writes for the decision with every row enabled (note 45) put up to
 thirteen more write pulses into each run.
 
+Tried on copies only: CI's decks of seven of the stopped runs (ff_hot,
+K = 8, draw 2 stands for K = 4, draw 2, whose first 42 ns it repeats) with
+the pull-down at 5 um, which keeps every device and so every draw, each run
+20 ns past its stop point: all seven ran through. The write pulse then
+starts 1.05 to 1.62 ns after the clock (drivers bench, five corners),
+against 2.08 to 2.81 ns with 10 um, which is before the 2 ns that the
+logic's write outputs are given to settle.
+
 Fix: none yet. A write delay that does not rest on a slow ramp into a
-high-gain inverter is the change to try, checked on these decks.
+high-gain inverter, and still starts the pulse 2 ns or more after the
+clock, is the change to try, checked on these decks.
