@@ -496,6 +496,13 @@ done and the run that covers it.
        counts decisions in cycles where the timing replica never tripped.
      - Open, with the calibration that holds from power-up.
      - review_power_up in signoff/pending
+   * - G2a
+     - serious
+     - Reset released before the level has settled: no strobe fires, so
+       the search ends on a code putting the threshold outside the count
+       range.
+     - rst_n held low 10 us after vdd is in range (README port table).
+     - review_power_up
    * - G3
      - serious
      - The threshold-error budget omitted measured terms: supply drift

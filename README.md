@@ -62,10 +62,10 @@ The top level, `algaro` in cells/algaro.spice, has these ports.
 | vdd, vss | supply | 1.2 V (1.08 to 1.32 V) |
 | vfb | bias | Schmitt-trigger feedback bias, equal to vdd, fed through 10 kOhm |
 | clk | in | 25 MHz, 50% duty |
-| rst_n | in | active low, its release starts calibration |
+| rst_n | in | active low; hold low for at least 10 us after vdd is within range, so that the word-line level has settled; its release starts calibration |
 | k[3:0] | in | threshold code K, latched at reset release, clamped to 4..12 |
 | we, waddr[3:0], wdata | in | row write, registered at the rising edge, ignored until done |
-| x[15:0] | in | input bits, set up 5 ns before the falling edge |
+| x[15:0] | in | input bits, set up 5 ns before the falling edge and held until the next rising edge |
 | dec | out | 1 when the count is K+1 or more |
 | done | out | calibration complete |
 
